@@ -1,0 +1,22 @@
+.include gilbert_core.spice
+.include bias_gen.spice
+.include tail_mirror.spice
+.include load.spice
+.include cmfb.spice
+
+.subckt tubular_tap vdd vss vyp vyn vxp vxn outp outn range settle iref
+
+xcore vyp vyn vxp vxn outp outn tail vgc vbg vlk range settle vdd vss gilbert_core
+xbias vdd vss ibias icm vbg vlk vgc vcmref bias_gen
+xmirror iref tail iota ibias icm vss tail_mirror
+xload vdd outp outn vbleed load
+xcmfb vdd vss outp outn vcmref vbleed iota cmfb
+
+* routing between blocks
+xw_tail tail vss cparasitic c=8f
+xw_vbg vbg vss cparasitic c=10f
+xw_vgc vgc vss cparasitic c=10f
+xw_vbleed vbleed vss cparasitic c=5f
+xw_iota iota vss cparasitic c=5f
+
+.ends tubular_tap
