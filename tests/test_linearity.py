@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from measure import linearity
+from printed import printed_figures
 
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))
@@ -14,10 +15,7 @@ LEVELS = np.linspace(-0.15, 0.15, 9)
 
 
 def figures(capsys, path):
-    code = linearity.main([str(path)])
-    printed = capsys.readouterr().out
-    assert code == 0, printed
-    return {name: float(value) for name, value in (line.split(" = ") for line in printed.splitlines())}
+    return dict(printed_figures(capsys, linearity.main, [path]))
 
 
 def record(tmp_path, **options):

@@ -3,15 +3,13 @@ from pathlib import Path
 import pytest
 
 from measure import response
+from printed import printed_figures
 
 CASES = Path(__file__).parent / "cases"
 
 
 def figures(capsys, *args):
-    code = response.main([str(arg) for arg in args])
-    printed = capsys.readouterr().out
-    assert code == 0, printed
-    return [(name, float(value)) for name, value in (line.split(" = ") for line in printed.splitlines())]
+    return printed_figures(capsys, response.main, args)
 
 
 @pytest.mark.parametrize("name, corner_hz",

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from measure import tap
+from printed import printed_figures
 
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))
@@ -11,10 +12,7 @@ import make_cases  # noqa: E402
 
 
 def figures(capsys, path):
-    code = tap.main([str(path)])
-    printed = capsys.readouterr().out
-    assert code == 0, printed
-    return {name: float(value) for name, value in (line.split(" = ") for line in printed.splitlines())}
+    return dict(printed_figures(capsys, tap.main, [path]))
 
 
 def record(tmp_path, **options):

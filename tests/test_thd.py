@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from measure import thd
+from printed import printed_figures
 
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))
@@ -12,10 +13,7 @@ import make_cases  # noqa: E402
 
 
 def figures(capsys, low, high):
-    code = thd.main(["--low", str(low), "--high", str(high)])
-    printed = capsys.readouterr().out
-    assert code == 0, printed
-    return {name: float(value) for name, value in (line.split(" = ") for line in printed.splitlines())}
+    return dict(printed_figures(capsys, thd.main, ["--low", low, "--high", high]))
 
 
 def record(tmp_path, name, **options):

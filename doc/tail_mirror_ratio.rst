@@ -1,0 +1,13 @@
+Tail mirror ratio
+=================
+
+The tail device has only 0.10 to 0.12 V across it, set by the resistor under
+the VBG replica. With a plain 30 to 1 ratio from the 50 uA reference, drain
+induced barrier lowering left the tail at about 86 % of the diode's current
+density, near 1.26 mA. The output device was therefore made 680 fingers of
+2.5/1 um against the diode's 19, a ratio of 36 to 1, which gives 1.499 mA at
+0.11 V in the mirror's block bench at tt and 1.48 mA in the whole circuit
+(``idd`` prints ``tail_ma``).
+
+The trim holds at tt only. The mirror's block bench gave −6.8 % at ss_cold
+and +4.4 % at ff_hot, because the same effect changes with the corner.
