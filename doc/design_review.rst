@@ -46,9 +46,12 @@ sign-off run named in the README.
      - Medium
      - Reset time constant of 0.1 to 0.3 us from a long reset PMOS, and
        ``settle`` held at least 2 us, so the gates store the data's mean.
-     - ``tap`` releases ``settle`` with 100 MHz data running and meets
-       ``function_tt``. The bench that releases ``settle`` at four phases of
-       the tone is not built yet and is listed as pending.
+     - ``release`` lets ``settle`` fall at 0, 90, 180 and 270 degrees of
+       full-scale 100 MHz data and prints the gates' differential DC. Project
+       row ``release_gate_dc`` (within 2 mV) holds at tt: −1.61 to 1.59 mV,
+       largest at 90 and 270 degrees, so the reset device's channel charge
+       still carries the data's instantaneous value. The THD comparison with
+       an undisturbed run is not built yet and is listed as pending.
    * - 4
      - With a fixed 0.375 V drop across R_L, the bleed current turns negative
        at ff_cold and the loop loses its gain.
