@@ -31,8 +31,8 @@ xsw_gn_p vgc range_b bn vdd sg13_lv_pmos w=8u l=0.13u ; as xsw_yp_p
 * gate dc from vbg, wells at vbg
 xlk_p gp vlk vbg vbg sg13_lv_pmos w=0.15u l=1u ; copy of the vlk replica, weak inversion
 xlk_n gn vlk vbg vbg sg13_lv_pmos w=0.15u l=1u ; as xlk_p
-xrs_p gp settle_b vbg vbg sg13_lv_pmos w=0.15u l=6u ; long so the reset time constant is 0.1-0.3 us
-xrs_n gn settle_b vbg vbg sg13_lv_pmos w=0.15u l=6u ; as xrs_p
+xrs_p gp settle_b vbg vbg sg13_lv_pmos w=0.15u l=12u ; long: reset time constant 0.11-0.25 us over the corners; 6 um gave 0.06 us at ff_cold and kept 2.2 mV of data at release
+xrs_n gn settle_b vbg vbg sg13_lv_pmos w=0.15u l=12u ; as xrs_p
 
 * range and settle inverters
 xinv_r_p range_b range vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives four switch gates

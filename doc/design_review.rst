@@ -48,10 +48,13 @@ sign-off run named in the README.
        ``settle`` held at least 2 us, so the gates store the data's mean.
      - ``release`` lets ``settle`` fall at 0, 90, 180 and 270 degrees of
        full-scale 100 MHz data and prints the gates' differential DC. Project
-       row ``release_gate_dc`` (within 2 mV) holds at tt: −1.61 to 1.59 mV,
-       largest at 90 and 270 degrees, so the reset device's channel charge
-       still carries the data's instantaneous value. The THD comparison with
-       an undisturbed run is not built yet and is listed as pending.
+       row ``release_gate_dc`` (within 2 mV) holds at tt: −0.58 to 0.57 mV,
+       largest at 0 and 180 degrees, where the gates' lag behind the data is
+       largest. ``reset`` prints the reset time constant, and project row
+       ``reset_time_constant`` (0.1 to 0.3 us) holds at tt: 0.168 us. The
+       first 6 um reset PMOS missed both at ff_cold (see the note on data
+       left at release). The THD comparison with an undisturbed run is not
+       built yet and is listed as pending.
    * - 4
      - With a fixed 0.375 V drop across R_L, the bleed current turns negative
        at ff_cold and the loop loses its gain.

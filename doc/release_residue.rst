@@ -1,0 +1,33 @@
+Data left on the gates at release
+=================================
+
+The first cut's reset PMOS was 0.15/6 um. The clean-clone CI run of commit
+cbb8f38 failed the project row ``release_gate_dc`` (within 2 mV) at ff_cold:
+−2.17 to 2.13 mV, while tt (±1.61 mV), ss_cold, ss_hot and ff_hot held.
+
+Cause. While ``settle`` is high, each gate is a high-pass from the data with
+the reset time constant τ = C_gate / g_reset. The gate then lags the data by
+about α·V_y/(ωτ), and this lag is what stays stored when the reset opens. It is
+largest when ``settle`` falls at the data's zero crossings (0 and 180 degrees)
+and small at its peaks (90 and 270 degrees), which is the pattern the
+``release`` bench printed. An AC run of the gates' response with ``settle``
+held (the run that became the ``reset`` bench) put τ at 0.059 us at ff_cold,
+0.091 us at tt and 0.144 us at ss_hot, so the plan's 0.1 to 0.3 us was missed
+at the fast cold corner, where the PMOS conducts best.
+
+Fix. The reset PMOS is now 0.15/12 um. The ``reset`` bench and the project
+row ``reset_time_constant`` (0.1 to 0.3 us, the plan's budget) keep it in
+place. With ``signoff sim`` one bench at one corner on the schematic:
+
+- ``reset``: τ = 0.168 us at tt, 0.109 us at ff_cold, 0.251 us at ss_hot.
+- ``release``: −0.58 to 0.57 mV at tt, −0.63 to 0.61 mV at ff_cold, −0.71 to
+  0.70 mV at ss_cold.
+- ``startup`` (settle still held 2.3 us after the supply reaches 90 %):
+  ``gate_release`` −0.016 mV at ss_hot and −0.007 mV at ss_cold; start-up
+  time 3.31 us at ss_hot (at most 10 us).
+- ``tap`` at tt: tap error 1.64 %, ratio of the two ranges' k 0.9993.
+
+The whole sign-off run named in the README gives the figures at every corner.
+The plan's upper bound of 0.3 us leaves little room for a longer device: τ is
+already 0.25 us at ss_hot, and the gates must reach VBG within the 2 us that
+``settle`` is held.
