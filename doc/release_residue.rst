@@ -7,13 +7,16 @@ cbb8f38 failed the project row ``release_gate_dc`` (within 2 mV) at ff_cold:
 
 Cause. While ``settle`` is high, each gate is a high-pass from the data with
 the reset time constant τ = C_gate / g_reset. The gate then lags the data by
-about α·V_y/(ωτ), and this lag is what stays stored when the reset opens. It is
+an amount of the order of α·V_y/(ωτ), and this lag is what stays stored when
+the reset opens; the first-order estimate gives 3.2 mV at ff_cold against the
+2.2 mV printed, so it only sizes the effect. It is
 largest when ``settle`` falls at the data's zero crossings (0 and 180 degrees)
 and small at its peaks (90 and 270 degrees), which is the pattern the
 ``release`` bench printed. An AC run of the gates' response with ``settle``
-held (the run that became the ``reset`` bench) put τ at 0.059 us at ff_cold,
-0.091 us at tt and 0.144 us at ss_hot, so the plan's 0.1 to 0.3 us was missed
-at the fast cold corner, where the PMOS conducts best.
+held, on the schematic (the deck that became the ``reset`` bench, run directly
+with ngspice), put τ at 0.059 us at ff_cold, 0.091 us at tt and 0.137 us at
+ss_hot, so the plan's 0.1 to 0.3 us was missed at the fast cold corner,
+where the PMOS conducts best.
 
 Fix. The reset PMOS is now 0.15/12 um. The ``reset`` bench and the project
 row ``reset_time_constant`` (0.1 to 0.3 us, the plan's budget) keep it in
