@@ -39,7 +39,7 @@ sign-off run named in the README.
        while ``settle`` is high.
      - ``startup`` with the gates started at 0 V and at VDD prints
        ``gate_release_mv``. Row ``gate_release`` (within 2 mV) holds at tt:
-       −0.01 mV.
+       −0.02 mV.
    * - 3
      - A fast reset released while data runs stores the data's instantaneous
        value on the gates, and HD2 reaches about −30 dBc.
@@ -82,7 +82,7 @@ sign-off run named in the README.
        the ratio printed.
      - Extractor tests with a bilinear surface whose gain halves in the high
        range (0 %) and with a 10 % error in one range pass. ``tap`` gives
-       2.21 % with a k ratio of 0.9996.
+       1.64 % with a k ratio of 0.9993.
    * - 7
      - With Vx at VDD − 0.15 V the Vy pair is left 0.09 to 0.13 V at ss_cold
        and compresses the data peaks.
@@ -110,7 +110,7 @@ sign-off run named in the README.
      - A 100 kohm shunt beside the reference source takes about 10 % of it.
      - Low
      - 10 Mohm and 0.5 pF beside the 50 uA source.
-     - ``idd`` prints ``tail_ma``: 1.48 mA.
+     - ``idd`` prints ``tail_ma``: 1.50 mA.
 
 Cases from the second review
 ----------------------------
@@ -143,4 +143,4 @@ Cases from the second review
        within the supply ramp. ``settle`` is released 2.3 us after the supply
        reaches 90 %.
      - ``startup`` prints ``vlk_settle_us``. Project row
-       ``vlk_before_release`` (at most 2.3 us) holds at tt: 0.03 us.
+       ``vlk_before_release`` (at most 2.3 us) holds at tt: 0.02 us.

@@ -16,6 +16,6 @@ reset PMOS shares the same well at VBG.
 
 VLK carries no decoupling capacitor. It rises through the replica diode at
 power-up and only falls through the 5 nA sink, so it settles within the supply
-ramp. The ``startup`` bench prints ``vlk_settle_us``, 0.03 us after the supply
+ramp. The ``startup`` bench prints ``vlk_settle_us``, 0.02 us after the supply
 reaches 90 % at tt and at most 0.07 us at any corner in the sign-off run
 named in the README.

@@ -20,11 +20,11 @@ tubular-tap is the tap-weight multiplier of the adaptive feed-forward equalizer 
 
 ## Results at the typical corner
 
-Every figure below comes from the schematic (no block is drawn yet), from the sign-off run `signoff run signoff/tubular_tap.toml` of the circuit and benches of commit b99cfa3, at tt (1.2 V, 27 °C). The other corners of the same run are summarised after the table.
+Every figure below comes from the schematic (no block is drawn yet), from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`) of commit 28f332e, at tt (1.2 V, 27 °C). The other corners of the same run are summarised after the table.
 
 | Row | Limit | Figure at tt | Status at tt | View |
 |---|---|---|---|---|
-| function_tt, tap error from k·x·y | at most 10 % | 2.21 % | met | schematic |
+| function_tt, tap error from k·x·y | at most 10 % | 1.64 % | met | schematic |
 | weight_linearity, low range | at most 1 % | 0.75 % | met | schematic |
 | thd_high | at most −34 dBc | −46.5 dBc | met | schematic |
 | thd_low_stretch (stretch) | at most −46 dBc | −46.4 dBc | met | schematic |
@@ -33,13 +33,27 @@ Every figure below comes from the schematic (no block is drawn yet), from the si
 | lf_corner, each range | at most 1 MHz | 0.19 MHz | met | schematic |
 | weight_offset, 3σ of 50 samples | within ±3 % | −1.97 to 2.11 % | met | schematic |
 | dynamic_range, each range (estimate from .noise) | at least 40 dB | 45.2 dB | met | schematic |
-| supply_current | at most 2.0 mA | 1.66 mA | met | schematic |
+| supply_current | at most 2.0 mA | 1.68 mA | met | schematic |
 | cmfb_stability, phase margin | at least 45° | 69.8° | met | schematic |
-| startup | at most 10 us | 2.44 us | met | schematic |
+| startup | at most 10 us | 2.78 us | met | schematic |
 | model_thd | within ±2 dB | not built | open | |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | as locked | not built | open | |
 
-At the other four corners the same run meets every row above except weight_linearity, which is missed at ss_cold (1.62 %) and ff_cold (1.26 %). The tap error stays at or below 2.86 % (ss_cold), the bandwidth at or above 1.30 GHz (ss_hot), THD in the high range at or below −43.4 dBc (ss_hot) and the dynamic range at or above 42.2 dB (ff_hot). Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
+At the other four corners the same run meets every binding row above except weight_linearity, which is missed at ss_cold (1.62 %) and ff_cold (1.26 %). Of the stretch rows, which are printed and gate nothing, thd_low_stretch is missed at ss_cold (−43.6 dBc) and ss_hot (−42.9 dBc), and bandwidth_stretch at every corner (1.30 to 1.81 GHz). The tap error stays at or below 2.46 % (ss_hot), the bandwidth at or above 1.30 GHz (ss_hot), THD in the high range at or below −43.4 dBc (ss_hot) and the dynamic range at or above 42.2 dB (ff_hot). Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
+
+The project's own rows, from the design reviews (see `doc/design_review.rst`), come from the same run:
+
+| Project row | Limit | Figure at tt | Other corners | View |
+|---|---|---|---|---|
+| gate_offset, each gate from vbg | within ±10 mV | −0.06 mV | −0.17 mV at worst (ff_hot) | schematic |
+| gate_release, gates from vbg when settle falls | within ±2 mV | −0.02 mV | −0.07 mV at worst (ff_hot) | schematic |
+| release_gate_dc, release under full-scale data | within ±2 mV | −0.58 to 0.57 mV | −0.71 to 0.70 mV at worst (ss_cold) | schematic |
+| reset_time_constant | 0.1 to 0.3 us | 0.168 us | 0.109 (ff_cold) to 0.251 us (ss_hot) | schematic |
+| vlk_before_release | at most 2.3 us | 0.02 us | 0.07 us at worst (ss_hot) | schematic |
+| bleed_current, each side | at least 100 uA | 156 uA | missed at ss_hot (97.4 uA), pending | schematic |
+| cmfb_loop_gain | at least 20 dB | 24.9 dB | 22.0 dB at worst (ss_hot) | schematic |
+| core_headroom, V_DS − V_DSsat | at least 30 mV | 29.7 mV, missed | missed at ss_hot and ff_hot, pending | schematic |
+| thd_high_mismatch_ss_cold, 10 samples | at most −34 dBc | ss_cold only | −45.1 dBc in the worst sample | schematic |
 
 ## Commands
 
