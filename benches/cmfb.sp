@@ -47,11 +47,13 @@ let bleed_n = abs(@n.xload.xmb_n.nsg13_lv_pmos[ids])*1e6
 let vbleed_to_vss = v(vbleed_ota)
 let vbleed_to_vdd = v(vdd) - v(vbleed_ota)
 let outcm_to_vcmref = ((v(outp) + v(outn))/2 - v(vcmref))*1e3
+let outcm_to_vdd = v(vdd) - (v(outp) + v(outn))/2
 echo "bleed_ua = $&bleed_p"
 echo "bleed_ua = $&bleed_n"
 echo "vbleed_from_vss_v = $&vbleed_to_vss"
 echo "vbleed_from_vdd_v = $&vbleed_to_vdd"
 echo "outcm_error_mv = $&outcm_to_vcmref"
+echo "outcm_below_vdd_v = $&outcm_to_vdd"
 
 * voltage injection, then current injection
 alter vinj acmag = 1

@@ -7,7 +7,8 @@ with 2.70 % at tt. The data gain grew faster than the weight: at full weight
 it was 4.43 times the gain at a quarter of full scale.
 
 The expansion does not come mainly from the quad's square law. An ac run of
-the core with ideal neighbours showed the differential output resistance
+the first-cut core with ideal neighbours (schematic, at tt; that core was not
+committed) showed the differential output resistance
 rising from 818 ohm near zero weight to 889 ohm at full weight. At zero weight
 each quad device loads its output with its own drain conductance. At full
 weight the conducting device sits on the Vy pair's drain, which is a current
@@ -44,7 +45,8 @@ over a smaller weight range and the net deviation grew. A long channel cuts
 the drain conductance, and strong inversion keeps the quad's own square-law
 expansion small. The weight gain K falls with it, so C_gc was cut from 119 fF
 to 30 fF, which raises alpha_low from 0.31 to about 0.5 and keeps the
-dynamic range at 45.2 dB at tt.
+dynamic range at 45.2 dB at tt (schematic, sign-off run named in the
+README).
 
 Attempt 3 is the circuit now. In the sign-off run named in the README it
 meets the row at tt, ss_hot and ff_hot and misses it at ss_cold (1.62 %) and
