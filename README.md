@@ -20,7 +20,7 @@ tubular-tap is the tap-weight multiplier of the adaptive feed-forward equalizer 
 
 ## Results at the typical corner
 
-Every figure below comes from the schematic (no block is drawn yet), from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`) of commit 28f332e, at tt (1.2 V, 27 °C). The other corners of the same run are summarised after the table.
+Every figure below comes from the schematic (no block is drawn yet), from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`) of commit 03d67e9, at tt (1.2 V, 27 °C). The other corners of the same run are summarised after the table.
 
 | Row | Limit | Figure at tt | Status at tt | View |
 |---|---|---|---|---|
