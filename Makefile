@@ -1,14 +1,24 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS := build/gds/gilbert_core.gds
 
-.PHONY: test extractors signoff pending tap lock
+.PHONY: test extractors layout rules signoff pending tap lock crossings mismatch quad
 
-test: extractors signoff pending
+test: extractors layout rules signoff pending
 
 extractors:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout: $(GDS)
+
+$(GDS): layout/gilbert_core.py
+	$(KLAYOUT_PYTHON) layout/gilbert_core.py
+
+rules: $(GDS)
+	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
+
+signoff: $(GDS)
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 pending:
@@ -20,3 +30,21 @@ tap:
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# each block's shortest bench at the six crossings, outside CI
+CROSSINGS := ff_lv_hot_bcs,ss_hv_cold_wcs,tt_wcs,tt_bcs,ff_hv_hot_wcs,ss_lv_cold_bcs
+
+crossings:
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings/crossings.toml tap linearity thd bw lf noise idd cmfb startup --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/run | tee build/crossings/crossings.log
+
+# mismatch beyond the CI sample counts, outside CI
+mismatch:
+	@set -e; mkdir -p build/mismatch; \
+	signoff sim signoff/tubular_tap.toml offset --corner tt --samples 200 --out build/mismatch/offset | tee build/mismatch/offset.log; \
+	signoff sim signoff/tubular_tap.toml linearity --corner ss_cold --samples 30 --out build/mismatch/linearity | tee build/mismatch/linearity.log; \
+	signoff sim signoff/tubular_tap.toml thd --corner ss_cold --samples 30 --out build/mismatch/thd | tee build/mismatch/thd.log
+
+# the quad's steering decomposition at nine weights, outside CI
+quad:
+	signoff sim signoff/blocks/blocks.toml quad_ac --corner tt,ss_cold,ss_hot --schematic --out build/blocks/quad_ac

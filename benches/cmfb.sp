@@ -5,8 +5,8 @@ tubular-tap common-mode loop gain, broken at vbleed
 vsupply vdd 0 {vdd}
 
 * the blocks of the top level, wired here so that vbleed can be split
-xcore vyp vyn vxp vxn outp outn tail vgc vbg vlk range settle vdd 0 gilbert_core
-xbias vdd 0 ibias icm vbg vlk vgc vcmref bias_gen
+xcore vyp vyn vxp vxn outp outn tail vgc vbg range settle vdd 0 gilbert_core
+xbias vdd 0 ibias icm vbg vgc vcmref bias_gen
 xmirror iref tail iota ibias icm 0 tail_mirror
 xload vdd outp outn vbleed_load load
 xcmfb vdd 0 outp outn vcmref vbleed_ota iota cmfb

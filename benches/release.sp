@@ -3,7 +3,8 @@ tubular-tap settle released at four phases of full-scale data
 .include fixture.spice
 .option method=gear reltol=1e-4
 
-.param release=2u
+.param phase=0 start=2u
+.param release={start+phase*10n/360}
 vsupply vdd 0 {vdd}
 vrange range_drive 0 0
 vsettle settle_drive 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
@@ -14,15 +15,27 @@ vxps xps 0 {vdd-0.1+0.075}
 vxns xns 0 {vdd-0.1-0.075}
 
 .control
-save v(x1.xcore.gp) v(x1.xcore.gn)
+set wr_singlescale
+set wr_vecnames
+save v(x1.xcore.gp) v(x1.xcore.gn) v(outp) v(outn)
 
 * release at 0, 90, 180 and 270 degrees of the tone
-foreach delay 2u 2.0025u 2.005u 2.0075u
-  alterparam release = $delay
+foreach degrees 0 90 180 270
+  alterparam phase = $degrees
   reset
   tran 50p 2.1u
   let gate_diff = (v(x1.xcore.gp) - v(x1.xcore.gn))*1e3
   meas tran release_gate_mv avg gate_diff from=2.03u to=2.08u
+  let out = v(outp) - v(outn)
+  wrdata release_{$degrees}.txt out
 end
+
+* undisturbed, settle released at the start
+alterparam phase = 0
+alterparam start = 1n
+reset
+tran 50p 2.1u
+let out = v(outp) - v(outn)
+wrdata release_none.txt out
 .endc
 .end

@@ -19,15 +19,15 @@ vxns xns 0 pwl(0 0 1u {vdd-0.1})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(outp) v(outn) v(x1.vlk) v(x1.vbg) v(x1.xcore.gp) v(x1.xcore.gn) @n.x1.xmirror.xm_tail.nsg13_lv_nmos[ids]
+save v(vdd) v(outp) v(outn) v(x1.vbg) v(x1.xcore.gp) v(x1.xcore.gn) @n.x1.xmirror.xm_tail.nsg13_lv_nmos[ids]
 
 * gates from 0 v
 tran 2n 8u uic
 let outcm = (v(outp) + v(outn))/2
 let itail = @n.x1.xmirror.xm_tail.nsg13_lv_nmos[ids]
-let vlk = v(x1.vlk)
+let vbg = v(x1.vbg)
 let vdd = v(vdd)
-wrdata startup_zero.txt vdd outcm itail vlk
+wrdata startup_zero.txt vdd outcm itail vbg
 let gate_p = (v(x1.xcore.gp) - v(x1.vbg))*1e3
 let gate_n = (v(x1.xcore.gn) - v(x1.vbg))*1e3
 meas tran gate_release_mv find gate_p at=3.2u
@@ -39,9 +39,9 @@ reset
 tran 2n 8u uic
 let outcm = (v(outp) + v(outn))/2
 let itail = @n.x1.xmirror.xm_tail.nsg13_lv_nmos[ids]
-let vlk = v(x1.vlk)
+let vbg = v(x1.vbg)
 let vdd = v(vdd)
-wrdata startup_vdd.txt vdd outcm itail vlk
+wrdata startup_vdd.txt vdd outcm itail vbg
 let gate_p = (v(x1.xcore.gp) - v(x1.vbg))*1e3
 let gate_n = (v(x1.xcore.gn) - v(x1.vbg))*1e3
 meas tran gate_release_mv find gate_p at=3.2u

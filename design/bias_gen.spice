@@ -1,28 +1,13 @@
-.subckt bias_gen vdd vss ibias icm vbg vlk vgc vcmref
+.subckt bias_gen vdd vss ibias icm vbg vgc vcmref
 
 * pmos mirror of ibias, 5 um by 1 um fingers
 xp_ref ibias ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 0.3 ua per square, v_sd,sat near 0.12 v
 xp_stack vbg ibias vdd vdd sg13_lv_pmos w=110u l=1u ng=22 ; 37.5 ua, 0.23 v across it at ss_cold
-xp_nref nref ibias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 ; 1.7 ua into the i_set reference
 
 * vbg replica stack
-xm_rep vbg vbg rep vss sg13_lv_nmos w=1u l=0.13u ng=1 ; one finger of the vy pair at its current density
+xm_rep vbg vbg rep vss sg13_lv_nmos w=4u l=0.13u ng=4 ; four fingers of the vy pair at its current density
 xr_rep rep vss vss rppd w=1u l=11u ; 0.11 v at 37.5 ua, the core's tail voltage
 xc_vbg vbg vss cap_cmim w=36u l=36u ; 2 pf, holds vbg while the gates are reset
-
-* vlk replica of the leakage device
-xp_lk vbg vlk vlk vbg sg13_lv_pmos w=0.15u l=1u ; copy of the core's leakage pmos
-xm_nref nref nref vss vss sg13_lv_nmos w=5.1u l=1u ng=34 ; 0.15 um fingers, unit of the sink below
-xm_set1 vlk nref set1 vss sg13_lv_nmos w=0.15u l=1u ; ten units in series under 34 in parallel give 1/340
-xm_set2 set1 nref set2 vss sg13_lv_nmos w=0.15u l=1u ; unit
-xm_set3 set2 nref set3 vss sg13_lv_nmos w=0.15u l=1u ; unit
-xm_set4 set3 nref set4 vss sg13_lv_nmos w=0.15u l=1u ; unit
-xm_set5 set4 nref set5 vss sg13_lv_nmos w=0.15u l=1u ; unit
-xm_set6 set5 nref set6 vss sg13_lv_nmos w=0.15u l=1u ; unit
-xm_set7 set6 nref set7 vss sg13_lv_nmos w=0.15u l=1u ; unit
-xm_set8 set7 nref set8 vss sg13_lv_nmos w=0.15u l=1u ; unit
-xm_set9 set8 nref set9 vss sg13_lv_nmos w=0.15u l=1u ; unit
-xm_set10 set9 nref vss vss sg13_lv_nmos w=0.15u l=1u ; unit
 
 * vgc tap at three quarters of vdd
 xr_gc1 vdd vgc vss rppd w=0.5u l=58u ; 30 kohm units, 10 ua in the divider
@@ -56,8 +41,5 @@ xc_vcm vdd vcmref cap_cmim w=36u l=36u ; 2 pf to vdd so vcmref follows supply st
 
 * the cascode holds the mirror output near 0.43 v at any vdd to keep dibl out of i_cm
 xm_cas vcmref vbg icm vss sg13_lv_nmos w=10u l=0.5u ; v_gs near 0.37 v at 29 ua
-
-* wire load
-xw_vlk vlk vss cparasitic c=5f
 
 .ends bias_gen

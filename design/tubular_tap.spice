@@ -6,14 +6,16 @@
 
 .subckt tubular_tap vdd vss vyp vyn vxp vxn outp outn range settle iref
 
-xcore vyp vyn vxp vxn outp outn tail vgc vbg vlk range settle vdd vss gilbert_core
-xbias vdd vss ibias icm vbg vlk vgc vcmref bias_gen
+xcore vyp vyn vxp vxn outp outn tail vgc vbg range settle vdd vss gilbert_core
+xbias vdd vss ibias icm vbg vgc vcmref bias_gen
 xmirror iref tail iota ibias icm vss tail_mirror
 xload vdd outp outn vbleed load
 xcmfb vdd vss outp outn vcmref vbleed iota cmfb
 
 * routing between blocks
 xw_tail tail vss cparasitic c=8f
+xw_outp outp vss cparasitic c=8f
+xw_outn outn vss cparasitic c=8f
 xw_vbg vbg vss cparasitic c=10f
 xw_vgc vgc vss cparasitic c=10f
 xw_vbleed vbleed vss cparasitic c=5f

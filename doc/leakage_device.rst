@@ -1,24 +1,30 @@
-Leakage device headroom
-=======================
+Leakage element
+===============
 
-The plan set each gate's DC level with a leakage NMOS between the gate and
-VBG, its gate at VLK from a diode-connected copy carrying I_set of 5 nA above
-VBG. A single-device operating point (schematic, run directly with ngspice;
-its deck is not kept in the project) at ss_cold (1.08 V, −40 °C) put V_GS of a
-0.15/1 um NMOS at 0.37 V for 5 nA with its source at 0.65 V, and the Vy pair's
-V_GS at 0.77 V for 0.75 mA, so VBG sits near 0.88 V and VLK near 1.25 V, above
-the supply. The replica and its current source cannot work there.
+Each gate takes its DC level from VBG through a chain of six PMOS in series,
+0.15/12 um each, with their gates at 0 V and their n-well at VBG. The chain
+sits in triode with V_SG near VBG, so it behaves as a resistor of a few
+hundred megaohms whose current is close to odd in the gate's swing. Together
+with the 0.19 pF on each gate it sets the low-frequency corner of the data
+path, 36 to 92 kHz over the corners (``lf``, schematic).
 
-The leakage device is now a 0.15/1 um PMOS with its n-well tied to VBG, so it
-has no body effect. Its replica in the bias generator is diode-connected from
-VBG down to VLK and carries I_set into an NMOS sink, so VLK = VBG − V_SG sits
-near 0.43 V at ss_cold and 0.55 V at ff_hot (``benches/blocks/bias_gen_op.sp``
-on the schematic, run directly with ngspice and the kit's corner models on
-2026-12-24). The
-reset PMOS shares the same well at VBG.
+Two earlier elements failed. The plan's leakage NMOS, biased from a replica at
+VLK, needed VLK above the supply at ss_cold. Its replacement, a 0.15/1 um PMOS
+with its well at VBG and its gate at a replica level VLK, conducted like a
+diode, I_set·(e^(v/U_T) − 1). Under full-scale data its mean current is zero
+only when the gate's mean sits U_T·ln I0(A/U_T) below VBG, so after 10 us of
+data the gates' common mode stood 20 to 31 mV below VBG and pulled the tail
+with it (design review case 14). A back-to-back pair of cut-off PMOS does not
+rectify, but it cannot carry the Vy pair's gate current of about 90 pA and left
+the gates 288 mV low at ff_hot. The triode chain carries that current with
+about 3 mV of drop.
 
-VLK carries no decoupling capacitor. It rises through the replica diode at
-power-up and only falls through the 5 nA sink, so it settles within the supply
-ramp. The ``startup`` bench prints ``vlk_settle_us``, 0.02 us after the supply
-reaches 90 % at tt and at most 0.07 us at any corner in the sign-off run
-named in the README.
+The chain removes VLK and its replica from the bias generator. The
+``operate`` bench runs 6 us of full-scale 100 MHz data at full weight in each
+range, with ``settle`` low from the start, and prints the gates' common mode
+from VBG over the last 200 ns. Row ``gate_cm_after_data`` (within 10 mV) holds
+at every corner with −2.3 to −3.1 mV (schematic).
+
+The element departs from the plan's "cut-off MOS leakage path". Its thermal
+noise is the gate's kT/C and does not depend on the element, so the noise
+budget is set by the gate capacitance (see the note on core headroom).

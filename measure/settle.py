@@ -26,19 +26,19 @@ def first_reach(time, signal, level):
     return time[index - 1] + fraction * (time[index] - time[index - 1])
 
 
-def measure(time, vdd, outcm, itail, vlk, final_span):
+def measure(time, vdd, outcm, itail, vbg, final_span):
     tail = time >= time[-1] - final_span
     if time[-1] - time[0] < final_span or np.count_nonzero(tail) < 2:
         raise WaveformError(f"record is too short for a final window of {final_span:.4g} s")
     final = {name: np.mean(signal[tail]) for name, signal in
-             (("vdd", vdd), ("outcm", outcm), ("itail", itail), ("vlk", vlk))}
-    tolerance = {"outcm": CM_TOLERANCE, "itail": TAIL_TOLERANCE * abs(final["itail"]), "vlk": CM_TOLERANCE}
+             (("vdd", vdd), ("outcm", outcm), ("itail", itail), ("vbg", vbg))}
+    tolerance = {"outcm": CM_TOLERANCE, "itail": TAIL_TOLERANCE * abs(final["itail"]), "vbg": CM_TOLERANCE}
 
     if final["vdd"] <= 0 or final["itail"] == 0:
         raise WaveformError("vdd or itail ends at zero")
 
     # the final window itself must meet every limit, or no settled value exists
-    for name, signal in (("outcm", outcm), ("itail", itail), ("vlk", vlk)):
+    for name, signal in (("outcm", outcm), ("itail", itail), ("vbg", vbg)):
         spread = np.max(np.abs(signal[tail] - final[name]))
         if spread > tolerance[name]:
             raise WaveformError(f"{name} is still moving in the last {final_span:.4g} s "
@@ -47,9 +47,9 @@ def measure(time, vdd, outcm, itail, vlk, final_span):
     t90 = first_reach(time, vdd, 0.9 * final["vdd"])
     unsettled_until = max(last_violation(time, outcm, final["outcm"], tolerance["outcm"]),
                   last_violation(time, itail, final["itail"], tolerance["itail"]))
-    leak_unsettled_until = last_violation(time, vlk, final["vlk"], tolerance["vlk"])
+    bias_unsettled_until = last_violation(time, vbg, final["vbg"], tolerance["vbg"])
     return [("settle_us", max(unsettled_until - t90, 0.0) * 1e6),
-            ("vlk_settle_us", max(leak_unsettled_until - t90, 0.0) * 1e6)]
+            ("vbg_settle_us", max(bias_unsettled_until - t90, 0.0) * 1e6)]
 
 
 def figures(argv):
@@ -64,9 +64,9 @@ def figures(argv):
     paths = options.files or [default_path(name) for name in ("startup_zero.txt", "startup_vdd.txt")]
     results = []
     for path in paths:
-        table = read(path, ["time", "vdd", "outcm", "itail", "vlk"], min_rows=3)
+        table = read(path, ["time", "vdd", "outcm", "itail", "vbg"], min_rows=3)
         try:
-            results += measure(table["time"], table["vdd"], table["outcm"], table["itail"], table["vlk"],
+            results += measure(table["time"], table["vdd"], table["outcm"], table["itail"], table["vbg"],
                                options.final)
         except WaveformError as error:
             raise WaveformError(f"{path}: {error}") from None

@@ -19,11 +19,11 @@ EXTRACTORS = {
             "thd_low.txt", "out", ["thd_low_dbc", "thd_high_dbc"]),
     "lf": (response.main, lambda path: ["lf", path], "lf_low.txt", "mag", ["f_low_mhz", "f_low_mhz"]),
     "bw": (response.main, lambda path: ["bw", path], "bw_low.txt", "mag", ["bw_ghz", "bw_ghz"]),
-    "settle": (settle.main, lambda path: [path], "startup_zero.txt", "itail", ["settle_us", "vlk_settle_us"]),
+    "settle": (settle.main, lambda path: [path], "startup_zero.txt", "itail", ["settle_us", "vbg_settle_us"]),
 }
 DEFAULT_ARGUMENTS = {"lf": ["lf"], "bw": ["bw"]}
 # the start-up bench writes one record for each start condition of the gates
-DEFAULT_FIGURES = {"settle": ["settle_us", "vlk_settle_us"] * 2}
+DEFAULT_FIGURES = {"settle": ["settle_us", "vbg_settle_us"] * 2}
 
 
 def assert_fails(capsys, name, arguments, message):

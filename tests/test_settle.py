@@ -27,7 +27,7 @@ def record(tmp_path, **options):
 def test_common_mode_settles_last(capsys):
     result = figures(capsys, CASES / "startup_zero.txt")
     assert result["settle_us"] == pytest.approx(1.0 * np.log(0.6 / 10e-3) - T90_US, rel=0.01)
-    assert result["vlk_settle_us"] == pytest.approx(0.6 * np.log(0.2 / 10e-3) - T90_US, rel=0.01)
+    assert result["vbg_settle_us"] == pytest.approx(0.6 * np.log(0.2 / 10e-3) - T90_US, rel=0.01)
 
 
 def test_tail_settles_last(capsys):
@@ -36,11 +36,11 @@ def test_tail_settles_last(capsys):
 
 
 def test_settled_before_supply_gives_zero(capsys, tmp_path):
-    result = figures(capsys, record(tmp_path, tau_leak=0.2e-6))
-    assert result["vlk_settle_us"] == 0
+    result = figures(capsys, record(tmp_path, tau_bias=0.2e-6))
+    assert result["vbg_settle_us"] == 0
 
 
-@pytest.mark.parametrize("ringing", [("outcm", 15e-3), ("itail", 5e-6), ("vlk", 15e-3)])
+@pytest.mark.parametrize("ringing", [("outcm", 15e-3), ("itail", 5e-6), ("vbg", 15e-3)])
 def test_unsettled_end_fails(capsys, tmp_path, ringing):
     path = CASES / "startup_ringing.txt" if ringing[0] == "outcm" else record(tmp_path, ringing=ringing)
     assert settle.main([str(path)]) != 0
@@ -49,13 +49,13 @@ def test_unsettled_end_fails(capsys, tmp_path, ringing):
     assert f"{ringing[0]} is still moving" in captured.err
 
 
-@pytest.mark.parametrize("ringing", [("outcm", 9e-3), ("itail", 1.8e-6), ("vlk", 9e-3)])
+@pytest.mark.parametrize("ringing", [("outcm", 9e-3), ("itail", 1.8e-6), ("vbg", 9e-3)])
 def test_ringing_inside_tolerance_passes(capsys, tmp_path, ringing):
     result = figures(capsys, record(tmp_path, ringing=ringing))
     assert result["settle_us"] < 18
 
 
-@pytest.mark.parametrize("ringing", [("outcm", 11e-3), ("itail", 2.2e-6), ("vlk", 11e-3)])
+@pytest.mark.parametrize("ringing", [("outcm", 11e-3), ("itail", 2.2e-6), ("vbg", 11e-3)])
 def test_ringing_outside_tolerance_fails(capsys, tmp_path, ringing):
     assert settle.main([str(record(tmp_path, ringing=ringing))]) != 0
     assert " = " not in capsys.readouterr().out

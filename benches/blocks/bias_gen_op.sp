@@ -16,15 +16,12 @@ cref vdd_tm iref 0.5p
 * core and cmfb stand-ins
 vtail tail 0 0.11
 viota iota 0 0.4
-cvlk_core vlk 0 5f
 
 x1 iref tail iota ibias icm vss tail_mirror
-x2 vdd_bg vss ibias icm vbg vlk vgc vcmref bias_gen
 
 .control
 op
 let vbg_op = v(vbg)
-let vlk_op = v(vlk)
 let vgc_op = v(vgc)
 let vcmref_op = v(vcmref)
 let vdd_now = v(vdd_bg)
@@ -32,7 +29,6 @@ let vgc_drop = vdd_now - vgc_op
 let vcm_drop = vdd_now - vcmref_op
 let v_rep = v(x2.rep)
 let i_stack = @n.x2.xm_rep.nsg13_lv_nmos[ids]*1e6
-let i_set = @n.x2.xp_lk.nsg13_lv_pmos[ids]*1e9
 let i_ibias = @n.x2.xp_ref.nsg13_lv_pmos[ids]*1e6
 let i_cm = @n.x2.xm_cas.nsg13_lv_nmos[ids]*1e6
 let i_bg = -i(vdd_bg)*1e6
@@ -43,7 +39,6 @@ let i_iota = -i(viota)*1e6
 let v_icm = v(icm)
 let v_ibias = v(ibias)
 echo "vbg = $&vbg_op"
-echo "vlk = $&vlk_op"
 echo "vgc = $&vgc_op"
 echo "vcmref = $&vcmref_op"
 echo "vdd_minus_vgc = $&vgc_drop"
@@ -52,7 +47,6 @@ echo "v_rep = $&v_rep"
 echo "v_icm = $&v_icm"
 echo "v_ibias = $&v_ibias"
 echo "i_stack_ua = $&i_stack"
-echo "i_set_na = $&i_set"
 echo "i_ibias_ua = $&i_ibias"
 echo "i_cm_ua = $&i_cm"
 echo "i_tail_ma = $&i_tail"
@@ -61,33 +55,25 @@ echo "i_supply_tail_mirror_ua = $&i_tm"
 echo "i_supply_bias_gen_ua = $&i_bg"
 echo "i_supply_bias_gen_less_icm_ua = $&i_bg_bias"
 set vbg_final = $&vbg_op
-set vlk_final = $&vlk_op
 set vgc_final = $&vgc_op
 set vcmref_final = $&vcmref_op
 
 * power-up, settling to within 10 mV of the operating point
 tran 5n 6u
 let e_vbg = abs(v(vbg) - $vbg_final)
-let e_vlk = abs(v(vlk) - $vlk_final)
 let e_vgc = abs(v(vgc) - $vgc_final)
 let e_vcmref = abs(v(vcmref) - $vcmref_final)
 meas tran t_vbg when e_vbg=0.01 cross=last
-meas tran t_vlk when e_vlk=0.01 cross=last
 meas tran t_vgc when e_vgc=0.01 cross=last
 meas tran t_vcmref when e_vcmref=0.01 cross=last
-meas tran end_vlk find e_vlk at=6u
 meas tran end_vbg find e_vbg at=6u
 let t_vbg_us = t_vbg*1e6
-let t_vlk_us = t_vlk*1e6
 let t_vgc_us = t_vgc*1e6
 let t_vcmref_us = t_vcmref*1e6
-let end_vlk_mv = end_vlk*1e3
 let end_vbg_mv = end_vbg*1e3
 echo "settle_vbg_us = $&t_vbg_us"
-echo "settle_vlk_us = $&t_vlk_us"
 echo "settle_vgc_us = $&t_vgc_us"
 echo "settle_vcmref_us = $&t_vcmref_us"
-echo "end_error_vlk_mv = $&end_vlk_mv"
 echo "end_error_vbg_mv = $&end_vbg_mv"
 .endc
 .end

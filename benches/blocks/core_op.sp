@@ -2,14 +2,13 @@ gilbert core with ideal stand-ins for its neighbours
 .include ../../design/gilbert_core.spice
 .option method=gear reltol=1e-4
 
-.param vbg_set=0.80 vlk_set=0.49
+.param vbg_set=0.80
 .param wx=0.075 vyac=0.0625
 
 * supplies and stand-ins
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbg vbg 0 {vbg_set}
-vlk vlk 0 {vlk_set}
 vgc vgc 0 {vdd-0.3}
 itail tail 0 1.5m
 rlp vdd outp 552
@@ -31,7 +30,7 @@ rxn xns vxn 50
 vrange range 0 0
 vsettle settle 0 0
 
-x1 vyp vyn vxp vxn outp outn tail vgc vbg vlk range settle vdd vss gilbert_core
+x1 vyp vyn vxp vxn outp outn tail vgc vbg range settle vdd vss gilbert_core
 
 .control
 op

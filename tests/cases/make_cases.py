@@ -95,13 +95,13 @@ def response_record(f_high_pass, f_low_pass=1.5e9, start_decade=-3, stop_decade=
     return {"frequency": frequency, "mag": np.abs(transfer)}
 
 
-def startup_record(tau_cm=1e-6, tau_tail=0.5e-6, tau_leak=0.6e-6, ringing=None, stop=20e-6, step=10e-9):
+def startup_record(tau_cm=1e-6, tau_tail=0.5e-6, tau_bias=0.6e-6, ringing=None, stop=20e-6, step=10e-9):
     time = np.arange(int(round(stop / step)) + 1) * step
     record = {"time": time,
               "vdd": 1.2 * np.clip(time / 1e-6, 0, 1),
               "outcm": 0.6 * (1 - np.exp(-time / tau_cm)),
               "itail": -100e-6 * (1 - np.exp(-time / tau_tail)),
-              "vlk": 0.3 + 0.2 * np.exp(-time / tau_leak)}
+              "vbg": 0.3 + 0.2 * np.exp(-time / tau_bias)}
     if ringing is not None:
         name, amplitude = ringing
         record[name] = record[name] + amplitude * np.sin(2 * np.pi * 5e6 * time)

@@ -1,0 +1,68 @@
+tubular-tap operating point after 6 us of full-scale data at full weight, each range
+.include ../design/tubular_tap.spice
+.include fixture.spice
+.option method=gear reltol=1e-4
+
+* settle released from the start: the gates begin at vbg and find their own mean under the data
+.param high=0
+.param amplitude={0.125*(1+high)}
+vsupply vdd 0 {vdd}
+vrange range_drive 0 {high*vdd}
+vsettle settle_drive 0 0
+
+vyps yps 0 sin({vdd-0.3} {amplitude} 100meg)
+vyns yns 0 sin({vdd-0.3} {-amplitude} 100meg)
+vxps xps 0 {vdd-0.1+0.075}
+vxns xns 0 {vdd-0.1-0.075}
+
+* shadow devices: one finger of each core device, driven through vcvs by the core's own node
+* voltages, so their v_dssat follows the core device sample by sample without naming it
+* (a drawn core's extracted netlist renumbers its devices)
+.subckt shadow d g s wf=1u lf=0.13u
+ed dd 0 d 0 1
+eg gg 0 g 0 1
+es ss 0 s 0 1
+xm dd gg ss 0 sg13_lv_nmos w={wf} l={lf}
+.ends shadow
+xsh1 x1.xcore.qp x1.xcore.gp x1.tail shadow wf=1u lf=0.13u
+xsh2 x1.xcore.qn x1.xcore.gn x1.tail shadow wf=1u lf=0.13u
+xsh3 outn vxp x1.xcore.qp shadow wf=5u lf=1.2u
+xsh4 outp vxn x1.xcore.qp shadow wf=5u lf=1.2u
+xsh5 outn vxn x1.xcore.qn shadow wf=5u lf=1.2u
+xsh6 outp vxp x1.xcore.qn shadow wf=5u lf=1.2u
+
+.control
+foreach level 0 1
+  alterparam high = $level
+  reset
+  save v(outp) v(outn) v(x1.tail) v(x1.vbg) v(x1.xcore.gp) v(x1.xcore.gn) v(x1.xcore.qp) v(x1.xcore.qn) v(vxp) v(vxn)
+  save @n.xsh1.xm.nsg13_lv_nmos[vdss] @n.xsh2.xm.nsg13_lv_nmos[vdss] @n.xsh3.xm.nsg13_lv_nmos[vdss]
+  save @n.xsh4.xm.nsg13_lv_nmos[vdss] @n.xsh5.xm.nsg13_lv_nmos[vdss] @n.xsh6.xm.nsg13_lv_nmos[vdss]
+  save @n.x1.xload.xmb_p.nsg13_lv_pmos[ids] @n.x1.xload.xmb_n.nsg13_lv_pmos[ids] @n.x1.xmirror.xm_tail.nsg13_lv_nmos[vdss]
+  tran 0.25n 6u 5.8u
+  let tail = v(x1.tail)
+  let tail_mv = tail*1e3
+  let m1 = v(x1.xcore.qp) - tail - @n.xsh1.xm.nsg13_lv_nmos[vdss]
+  let m2 = v(x1.xcore.qn) - tail - @n.xsh2.xm.nsg13_lv_nmos[vdss]
+  let m3 = v(outn) - v(x1.xcore.qp) - @n.xsh3.xm.nsg13_lv_nmos[vdss]
+  let m4 = v(outp) - v(x1.xcore.qp) - @n.xsh4.xm.nsg13_lv_nmos[vdss]
+  let m5 = v(outn) - v(x1.xcore.qn) - @n.xsh5.xm.nsg13_lv_nmos[vdss]
+  let m6 = v(outp) - v(x1.xcore.qn) - @n.xsh6.xm.nsg13_lv_nmos[vdss]
+  let vy_margin_mv = min(vecmin(m1), vecmin(m2))*1e3
+  let quad_margin_mv = min(min(vecmin(m3), vecmin(m4)), min(vecmin(m5), vecmin(m6)))*1e3
+  let core_margin_mv = min(vy_margin_mv, quad_margin_mv)
+  echo "vy_pair_margin_mv = $&vy_margin_mv"
+  echo "quad_margin_mv = $&quad_margin_mv"
+  echo "core_margin_mv = $&core_margin_mv"
+  let gcm = ((v(x1.xcore.gp) + v(x1.xcore.gn))/2 - v(x1.vbg))*1e3
+  let bleed_p = @n.x1.xload.xmb_p.nsg13_lv_pmos[ids]*1e6
+  let bleed_n = @n.x1.xload.xmb_n.nsg13_lv_pmos[ids]*1e6
+  meas tran gate_cm_mv avg gcm from=5.8u to=6u
+  meas tran tail_vds_mv avg tail_mv from=5.8u to=6u
+  let tail_margin = (tail - @n.x1.xmirror.xm_tail.nsg13_lv_nmos[vdss])*1e3
+  meas tran tail_margin_mv min tail_margin from=5.8u to=6u
+  meas tran bleed_p_ua avg bleed_p from=5.8u to=6u
+  meas tran bleed_n_ua avg bleed_n from=5.8u to=6u
+end
+.endc
+.end
