@@ -1,0 +1,582 @@
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# device sizes in um, as in design/gilbert_core.spice
+VY_W, VY_L, VY_FINGERS = 80.0, 0.13, 80
+QUAD_W, QUAD_L, QUAD_FINGERS = 20.0, 1.2, 4
+CAP_W, CAP_L = 6.3, 6.3
+SWITCH_N_W, SWITCH_P_W, SWITCH_L = 2.0, 8.0, 0.13
+LEAK_W, LEAK_L, LEAK_COUNT = 0.15, 12.0, 6
+RESET_W, RESET_L = 0.15, 5.0
+INV_RANGE_P_W, INV_RANGE_N_W = 2.0, 1.0
+INV_SETTLE_P_W, INV_SETTLE_N_W = 0.5, 0.3
+INV_L = 0.13
+
+# wire widths in um: tail 1.5 mA, each output and each of qp, qn 0.75 mA
+TAIL_BUS, QUAD_BUS = 0.8, 0.8
+TAIL_STRAP, OUT_STRAP, Q_STRAP = 1.4, 1.4, 0.8
+SIDE_LINE = 0.6
+RING = 0.6
+
+GRID = 0.005
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "gilbert_core.gds")
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+          "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0)}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUTS = {"via1": (0.19, 0.22, 0.05), "via2": (0.19, 0.22, 0.05), "via3": (0.19, 0.22, 0.05),
+        "via4": (0.19, 0.22, 0.05), "topvia1": (0.42, 0.42, 0.42)}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("gilbert_core")
+pcells = {}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def centre(pair):
+    return (pair[0] + pair[1]) / 2
+
+
+def mirrored(pair):
+    return -pair[1], -pair[0]
+
+
+def shift(x, y, flip_x=False, flip_y=False):
+    code = {(False, False): db.DTrans.R0, (False, True): db.DTrans.M0,
+            (True, False): db.DTrans.M90, (True, True): db.DTrans.R180}[flip_x, flip_y]
+    return db.DTrans(code, db.DVector(x, y))
+
+
+def placed(x1, y1, x2, y2, trans):
+    box = db.DBox(x1, y1, x2, y2)
+    return box if trans is None else trans * box
+
+
+def rect(name, x1, y1, x2, y2, trans=None):
+    box = placed(x1, y1, x2, y2, trans)
+    box = db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
+    top.shapes(layout.layer(*LAYERS[name])).insert(box)
+
+
+def cut_array(name, box, size, space, margin):
+    def fit(space):
+        return [max(1, int((length - 2 * margin + space) / (size + space) + 1e-6)) for length in (box.width(), box.height())]
+
+    count = fit(space)
+    if min(count) > 3 and name != "cont":
+        space = 0.29
+        count = fit(space)
+    pitch = size + space
+    x0 = box.center().x - (count[0] * pitch - space) / 2
+    y0 = box.center().y - (count[1] * pitch - space) / 2
+    for i in range(count[0]):
+        for j in range(count[1]):
+            x, y = snap(x0 + i * pitch), snap(y0 + j * pitch)
+            rect(name, x, y, x + size, y + size)
+
+
+def stack(x1, y1, x2, y2, low, high, trans=None):
+    box = placed(x1, y1, x2, y2, trans)
+    for level in range(low, high + 1):
+        rect(METALS[level - 1], box.left, box.bottom, box.right, box.top)
+    for level in range(low, high):
+        name = "topvia1" if level == 5 else f"via{level}"
+        cut_array(name, box, *CUTS[name])
+
+
+def tap(x1, y1, x2, y2, implant):
+    rect("activ", x1, y1, x2, y2)
+    if implant:
+        rect("psd", x1 - 0.05, y1 - 0.05, x2 + 0.05, y2 + 0.05)
+    rect("m1", x1, y1, x2, y2)
+    cut_array("cont", db.DBox(x1, y1, x2, y2), 0.16, 0.2, 0.07)
+
+
+def ptap(x1, y1, x2, y2):
+    tap(x1, y1, x2, y2, True)
+
+
+def ntap(x1, y1, x2, y2):
+    tap(x1, y1, x2, y2, False)
+
+
+def ring(kind, x1, y1, x2, y2):
+    for box in [(x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+                (x1, y1 + RING, x1 + RING, y2 - RING), (x2 - RING, y1 + RING, x2, y2 - RING)]:
+        kind(*box)
+
+
+def label(text, metal, x, y):
+    top.shapes(layout.layer(*TEXT[metal])).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def device(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def place(cell, trans):
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+class Mos:
+    """kit MOS: stripe k centred at 0.15 + k * pitch, poly k to its right"""
+
+    def __init__(self, kind, w, l, ng=1):
+        self.cell = device(kind, w=f"{snap(w):g}u", l=f"{l:g}u", ng=ng)
+        self.finger = w / ng
+        self.l = l
+        # fingers under 0.3 um sit between wider contact pads, farther from the poly
+        narrow = self.finger < 0.3 - 1e-9
+        self.pitch = l + (0.44 if narrow else 0.38)
+        self.width = 0.3 + ng * self.pitch
+
+    def stripe(self, k):
+        return 0.15 + k * self.pitch
+
+    def poly(self, k):
+        left = self.stripe(k) + self.pitch / 2 - self.l / 2
+        return left, left + self.l
+
+
+def gate_contact(trans, x1, x2, v):
+    """poly strap beyond the finger end v, contact and M1 pad at its middle"""
+    rect("poly", x1, v - 0.03, x2, v + 0.35, trans)
+    middle = (x1 + x2) / 2
+    rect("cont", middle - 0.08, v + 0.095, middle + 0.08, v + 0.255, trans)
+    rect("m1", middle - 0.13, v + 0.095, middle + 0.13, v + 0.255, trans)
+    return middle
+
+
+def via1_on_stripe(trans, x, v):
+    rect("m1", x - 0.105, v - 0.145, x + 0.105, v + 0.145, trans)
+    rect("via1", x - 0.095, v - 0.095, x + 0.095, v + 0.095, trans)
+
+
+def via_to_track(x, y, track):
+    middle = centre(track)
+    rect("m1", x - 0.105, min(y, middle - 0.145), x + 0.105, max(y, middle + 0.145))
+    rect("via1", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
+
+
+# vy pair: two-finger units, sources toward negative v, gates beyond the finger ends
+vy = Mos("nmos", 2 * VY_W / VY_FINGERS, VY_L, 2)
+VY_FINGER = vy.finger
+VY_ROW_UNITS = VY_FINGERS // 4
+VY_STEP = 2 * vy.pitch
+VY_SPAN = (VY_ROW_UNITS - 1) * VY_STEP + vy.width
+VY_X0 = -VY_SPAN / 2
+VY_DUMMY = vy.width + 0.21
+VY_DRAIN = ((0.03, VY_FINGER / 2 - 0.11), (VY_FINGER / 2 + 0.11, VY_FINGER - 0.03))
+# gp and gn tracks 1.8 um apart: at minimum space they coupled the two gates by 6 fF a row
+VY_GATE = ((VY_FINGER + 0.75, VY_FINGER + 1.11), (VY_FINGER + 2.91, VY_FINGER + 3.27))
+VY_HALF = 0.30 + VY_GATE[1][1]
+
+# quad: half devices in source-sharing pairs
+quad = Mos("nmos", QUAD_W / 2, QUAD_L, QUAD_FINGERS // 2)
+quad_dummy = Mos("nmos", QUAD_W / QUAD_FINGERS, QUAD_L, 1)
+QUAD_FINGER = quad.finger
+QUAD_GAP = quad.pitch - 0.3
+QUAD_PAIR = 2 * quad.width - 0.3
+QUAD_X0 = -(2 * QUAD_PAIR + QUAD_GAP) / 2
+QUAD_DRAIN = {"outp": (0.3, QUAD_FINGER / 2 - 0.2), "outn": (QUAD_FINGER / 2 + 0.2, QUAD_FINGER - 0.3)}
+QUAD_ROW_GAP = 2.44
+
+# core straps on the left; the right ones are their mirrors
+INNER_STRAP = (VY_X0 - VY_DUMMY - 0.6 - max(TAIL_STRAP, OUT_STRAP), VY_X0 - VY_DUMMY - 0.6)
+MIDDLE_STRAP = (INNER_STRAP[0] - 0.4 - Q_STRAP, INNER_STRAP[0] - 0.4)
+OUTER_STRAP = (MIDDLE_STRAP[0] - 0.4 - Q_STRAP, MIDDLE_STRAP[0] - 0.4)
+CORE_RING = OUTER_STRAP[0] - 0.7
+
+# capacitor array: gp and gn run down a channel in its middle
+UNIT_W, UNIT_L = CAP_W, snap(CAP_L / 2)
+CHANNEL, GAP = 5.4, 1.7
+GP_TRACK = (-CHANNEL / 2 + 0.85, -CHANNEL / 2 + 1.47)
+GATE_LINE = (GP_TRACK[0] + 0.06, GP_TRACK[1] - 0.06)
+COLUMNS = [-CHANNEL / 2 - 2 * UNIT_W - GAP, -CHANNEL / 2 - UNIT_W, CHANNEL / 2, CHANNEL / 2 + UNIT_W + GAP]
+CAP_EDGE = COLUMNS[0] - 0.6
+SIDE_LINES = [(CAP_EDGE - k, CAP_EDGE + SIDE_LINE - k) for k in range(4)]
+CELL_EDGE = min(SIDE_LINES[-1][0], CORE_RING - RING) - 1.4
+VSS_LINE = (CELL_EDGE, CELL_EDGE + 0.6)
+
+
+def vy_row(trans, pattern, swap):
+    """units of xm1 ('a') and xm2 ('b'); swap puts the 'b' tracks nearer the fingers"""
+    gate = dict(zip("ab", VY_GATE[::-1] if swap else VY_GATE))
+    drain = dict(zip("ab", VY_DRAIN[::-1] if swap else VY_DRAIN))
+    for i, net in enumerate(pattern):
+        u = VY_X0 + i * VY_STEP
+        place(vy.cell, trans * shift(u, 0))
+        for k in (0, 2):
+            rect("m1", u + vy.stripe(k) - 0.08, -0.35, u + vy.stripe(k) + 0.08, 0.1, trans)
+        via1_on_stripe(trans, u + vy.stripe(1), centre(drain[net]))
+        middle = gate_contact(trans, u + vy.poly(0)[0], u + vy.poly(1)[1], VY_FINGER + 0.15)
+        via = centre(gate[net])
+        rect("m1", middle - 0.105, VY_FINGER + 0.245, middle + 0.105, via + 0.145, trans)
+        rect("via1", middle - 0.095, via - 0.095, middle + 0.095, via + 0.095, trans)
+
+    # dummies tied to the ring
+    for u in (VY_X0 - VY_DUMMY, -VY_X0 - vy.width + VY_DUMMY):
+        place(vy.cell, trans * shift(u, 0))
+        gate_contact(trans, u + vy.poly(0)[0], u + vy.poly(1)[1], VY_FINGER + 0.15)
+        rect("m1", u + 0.07, 0, u + vy.width - 0.07, VY_FINGER + 0.405, trans)
+        rect("m1", u + vy.width / 2, 0.1 * VY_FINGER, CORE_RING if u < 0 else -CORE_RING, 0.9 * VY_FINGER, trans)
+
+    # tracks, gp to the left gate line, gn to the right one; qp to the left middle strap
+    for net in "ab":
+        rect("m2", VY_X0, gate[net][0], -VY_X0, gate[net][1], trans)
+        rect("m2", OUTER_STRAP[0], drain[net][0], -OUTER_STRAP[0], drain[net][1], trans)
+    stack(GATE_LINE[0], gate["a"][0], GATE_LINE[1], gate["a"][1], 2, 3, trans)
+    stack(-GATE_LINE[1], gate["b"][0], -GATE_LINE[0], gate["b"][1], 2, 3, trans)
+    for net, strap in (("a", MIDDLE_STRAP), ("a", mirrored(OUTER_STRAP)), ("b", OUTER_STRAP), ("b", mirrored(MIDDLE_STRAP))):
+        stack(strap[0], drain[net][0], strap[1], drain[net][1], 2, 3, trans)
+
+
+def vy_pair(y):
+    """two pairs of rows, each pair mirrored about its tail bus; returns the top and the buses"""
+    patterns = [("abba" * VY_ROW_UNITS)[:VY_ROW_UNITS], ("baab" * VY_ROW_UNITS)[:VY_ROW_UNITS]]
+    buses = []
+    for pair in range(2):
+        middle = y + VY_HALF + TAIL_BUS / 2
+        vy_row(shift(0, middle - TAIL_BUS / 2 - 0.30, flip_y=True), patterns[pair], pair == 1)
+        vy_row(shift(0, middle + TAIL_BUS / 2 + 0.30), patterns[1 - pair], pair == 0)
+        bus = (middle - TAIL_BUS / 2, middle + TAIL_BUS / 2)
+        rect("m1", INNER_STRAP[0], bus[0], -INNER_STRAP[0], bus[1])
+        stack(VY_X0, bus[0], -VY_X0, bus[1], 1, 2)
+        for strap in (INNER_STRAP, mirrored(INNER_STRAP)):
+            stack(strap[0], bus[0], strap[1], bus[1], 1, 3)
+        buses.append(bus)
+        y = middle + TAIL_BUS / 2 + VY_HALF + 0.4
+    return y - 0.4, buses
+
+
+def quad_row(trans, order):
+    """two source-sharing pairs of halves, named left to right in order; returns gate positions"""
+    gates = []
+    for pair in range(2):
+        x = QUAD_X0 + pair * (QUAD_PAIR + QUAD_GAP)
+        for half in range(2):
+            name, u = order[2 * pair + half], x + half * 2 * quad.pitch
+            place(quad.cell, trans * shift(u, 0))
+            drain = u + quad.stripe(1)
+            low, high = QUAD_DRAIN["outn" if name in ("xm3", "xm5") else "outp"]
+            rect("m1", drain - 0.105, low + 0.05, drain + 0.105, high - 0.05, trans)
+            cut_array("via1", placed(drain - 0.095, low + 0.1, drain + 0.095, high - 0.1, trans), 0.19, 0.29, 0.0)
+            middle = gate_contact(trans, u + quad.poly(0)[0], u + quad.poly(1)[1], QUAD_FINGER + 0.15)
+            gates.append((middle, "vxp" if name in ("xm3", "xm6") else "vxn"))
+        for k in (0, 2, 4):
+            rect("m1", x + quad.stripe(k) - 0.08, -0.35, x + quad.stripe(k) + 0.08, 0.1, trans)
+
+    # dummies tied to the ring
+    for u in (QUAD_X0 - QUAD_GAP - quad_dummy.width, -QUAD_X0 + QUAD_GAP):
+        place(quad_dummy.cell, trans * shift(u, 0))
+        middle = gate_contact(trans, u + quad_dummy.poly(0)[0], u + quad_dummy.poly(0)[1], QUAD_FINGER + 0.15)
+        rect("m1", u + 0.07, 0, u + quad_dummy.width - 0.07, QUAD_FINGER + 0.405, trans)
+        rect("m1", u + quad_dummy.width / 2, 0.5, CORE_RING if u < 0 else -CORE_RING, QUAD_FINGER - 0.5, trans)
+        gates.append((middle, "vss"))
+
+    # drain tracks, outp to the left strap and outn to the right one
+    outp, outn = QUAD_DRAIN["outp"], QUAD_DRAIN["outn"]
+    rect("m2", INNER_STRAP[0], outp[0], -QUAD_X0, outp[1], trans)
+    rect("m2", QUAD_X0, outn[0], -INNER_STRAP[0], outn[1], trans)
+    stack(INNER_STRAP[0], outp[0], INNER_STRAP[1], outp[1], 2, 3, trans)
+    stack(-INNER_STRAP[1], outn[0], -INNER_STRAP[0], outn[1], 2, 3, trans)
+    return gates
+
+
+def quad_bus(trans, x1, x2, strap):
+    bus = (-0.30 - QUAD_BUS, -0.30)
+    for name in ("m1", "m2"):
+        rect(name, min(x1, strap[0]), bus[0], max(x2, strap[1]), bus[1], trans)
+    stack(x1, bus[0], x2, bus[1], 1, 2, trans)
+    stack(strap[0], bus[0], strap[1], bus[1], 1, 3, trans)
+
+
+def quad_block(y):
+    """row a, then row b mirrored above it with the gate tracks between; returns the top and the tracks"""
+    a_base = y + QUAD_BUS + 0.30
+    b_base = a_base + 2 * QUAD_FINGER + QUAD_ROW_GAP
+    row_a = shift(0, a_base)
+    row_b = shift(0, b_base, flip_y=True)
+    gates = quad_row(row_a, ["xm3", "xm4", "xm5", "xm6"])
+    quad_row(row_b, ["xm6", "xm5", "xm4", "xm3"])
+
+    # sources: qp in the lower left and upper right pairs
+    left, right = (QUAD_X0, QUAD_X0 + QUAD_PAIR), (-QUAD_X0 - QUAD_PAIR, -QUAD_X0)
+    quad_bus(row_a, *left, MIDDLE_STRAP)
+    quad_bus(row_a, *right, mirrored(MIDDLE_STRAP))
+    quad_bus(row_b, *left, OUTER_STRAP)
+    quad_bus(row_b, *right, mirrored(OUTER_STRAP))
+
+    # gate lines across both rows
+    gap = a_base + QUAD_FINGER
+    tracks = {"vxp": (gap + 0.75, gap + 1.11), "vxn": (gap + 1.33, gap + 1.69)}
+    for x, net in gates:
+        rect("m1", x - 0.105, gap + 0.245, x + 0.105, gap + QUAD_ROW_GAP - 0.245)
+        if net in tracks:
+            middle = centre(tracks[net])
+            rect("via1", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
+    return b_base + 0.30 + QUAD_BUS, tracks
+
+
+# core: vy pair under the quad, in one substrate ring
+CORE_BASE = 0.0
+CORE_BOTTOM = CORE_BASE - 0.6 - RING
+vy_top, tail_buses = vy_pair(CORE_BASE)
+quad_top, vx_tracks = quad_block(vy_top + 0.4)
+low_drain = tail_buses[0][0] - 0.30 - VY_FINGER
+for side in (1, -1):
+    def strap(pair, y1, y2):
+        x1, x2 = sorted((side * pair[0], side * pair[1]))
+        rect("m3", x1, y1, x2, y2)
+
+    strap(INNER_STRAP, tail_buses[0][0], tail_buses[1][1])
+    strap(MIDDLE_STRAP, low_drain, vy_top + 0.4 + QUAD_BUS)
+    strap(OUTER_STRAP, low_drain, quad_top)
+    strap(INNER_STRAP, vy_top + 0.4 + QUAD_BUS + 0.30, quad_top + RING + 1.5)
+    strap(GATE_LINE, CORE_BOTTOM - 3.3, vy_top)
+ring(ptap, CORE_RING - RING, CORE_BOTTOM, -CORE_RING + RING, quad_top + 0.6 + RING)
+rect("m2", CELL_EDGE, vx_tracks["vxp"][0], -QUAD_X0, vx_tracks["vxp"][1])
+rect("m2", QUAD_X0, vx_tracks["vxn"][0], -CELL_EDGE, vx_tracks["vxn"][1])
+
+# capacitor units: each capacitor is two units placed crosswise, in a ring of dummies
+CAP_TOP = CORE_BOTTOM - 3.0
+CAP_Y0 = CAP_TOP - 0.6 - UNIT_L - 5 * (UNIT_L + GAP)
+ROWS = [CAP_Y0 + j * (UNIT_L + GAP) for j in range(6)]
+CAP_BOTTOM = CAP_Y0 - 0.6
+UNITS = {4: ("vyp", "bp", "gp"), 3: ("vyn", "bn", "gn"), 2: ("bn", "vyn", "gn"), 1: ("bp", "vyp", "gp")}
+unit = device("cmim", w=f"{UNIT_W:g}u", l=f"{UNIT_L:g}u")
+for y in ROWS:
+    for x in COLUMNS:
+        place(unit, shift(x, y))
+
+# top plates: one bridge a row across the channel, down to its track
+for j, (_, _, net) in UNITS.items():
+    middle = ROWS[j] + UNIT_L / 2
+    rect("tm1", -CHANNEL / 2 - 1.0, middle - 0.9, CHANNEL / 2 + 1.0, middle + 0.9)
+    track = GP_TRACK if net == "gp" else mirrored(GP_TRACK)
+    stack(track[0], middle - 0.31, track[1], middle + 0.31, 5, 6)
+
+# dummy plates bridged into a frame on each side, tied to the core ring
+for side in (1, -1):
+    x = COLUMNS[0] if side == 1 else COLUMNS[3]
+    middle = x + UNIT_W / 2
+    for j in range(5):
+        for name in ("tm1", "m5"):
+            rect(name, middle - 1.0, ROWS[j] + UNIT_L - 1.0, middle + 1.0, ROWS[j + 1] + 1.0)
+        gap = ROWS[j] + UNIT_L + GAP / 2
+        stack(middle - 0.5, gap - 0.31, middle + 0.5, gap + 0.31, 5, 6)
+    x1, x2 = sorted((side * (COLUMNS[1] + 1.0), side * (COLUMNS[0] + UNIT_W - 1.0)))
+    for j in (0, 5):
+        for name in ("tm1", "m5"):
+            rect(name, x1, ROWS[j] + UNIT_L / 2 - 1.0, x2, ROWS[j] + UNIT_L / 2 + 1.0)
+    rect("m5", middle - 0.5, CAP_TOP - 0.1, middle + 0.5, CORE_BOTTOM + RING)
+    stack(middle - 0.5, CORE_BOTTOM, middle + 0.5, CORE_BOTTOM + RING, 1, 5)
+
+# bottom plates out to the side lines, left and right halves joined under the bottom dummies
+LINES = {"vyp": (0, 2), "bp": (1, 3), "vyn": (2, 0), "bn": (3, 1)}
+crossing = {}
+for j, nets in UNITS.items():
+    middle = ROWS[j] + UNIT_L / 2
+    for side, net in zip((1, -1), nets):
+        edge = side * COLUMNS[1]
+        x1, x2 = sorted((edge - side * 0.55, edge - side * 0.05))
+        stack(x1, middle - 1.2, x2, middle + 1.2, 4, 5)
+        line = SIDE_LINES[LINES[net][side < 0]]
+        lx1, lx2 = sorted((side * line[0], side * line[1]))
+        rect("m4", min(x1, lx1), middle - 0.5, max(x2, lx2), middle + 0.5)
+        stack(lx1, middle - 0.5, lx2, middle + 0.5, 3, 4)
+for k, (net, (left, right)) in enumerate(LINES.items()):
+    y = ROWS[0] + UNIT_L / 2 + (k - 1.5) * 0.9
+    crossing[net] = y
+    for side, index, column in ((1, left, 0), (-1, right, 1)):
+        row = next(j for j, nets in UNITS.items() if nets[column] == net)
+        x1, x2 = sorted((side * SIDE_LINES[index][0], side * SIDE_LINES[index][1]))
+        rect("m3", x1, y - 0.25, x2, ROWS[row] + UNIT_L / 2 + 0.5)
+        stack(x1, y - 0.25, x2, y + 0.25, 3, 4)
+    rect("m4", SIDE_LINES[left][0], y - 0.25, -SIDE_LINES[right][0], y + 0.25)
+
+# leakage chains and reset pmos: p side left, n side its mirror, one well at vbg
+leak = Mos("pmos", LEAK_W, LEAK_L)
+reset = Mos("pmos", RESET_W, RESET_L)
+CENTRE, ROW_PITCH = 0.45, 1.3
+LEAK_RING_TOP = CAP_BOTTOM - 2.0
+LEAK_Y0 = LEAK_RING_TOP - RING - 2.2
+leak_rows = [LEAK_Y0 - i * ROW_PITCH for i in range(LEAK_COUNT + 1)]
+LEAK_INNER = -CENTRE - leak.width - 0.8
+LEAK_RING_BOTTOM = leak_rows[-1] - 0.105 - 0.8 - RING
+for track in (GP_TRACK, mirrored(GP_TRACK)):
+    rect("m5", track[0], LEAK_Y0 + 1.0, track[1], CAP_TOP - 0.62)
+    stack(track[0], CAP_TOP - 0.62, track[1], CAP_TOP, 3, 5)
+for flip in (False, True):
+    half = shift(0, 0, flip_x=flip)
+    inner = -CENTRE - 0.15
+    for i, y in enumerate(leak_rows):
+        mos = reset if i == 0 else leak
+        x0 = -CENTRE - mos.width
+        place(mos.cell, half * shift(x0, y))
+        middle = x0 + mos.width / 2
+        rect("poly", middle - 0.2, y + 0.35, middle + 0.2, y + 0.8, half)
+        rect("cont", middle - 0.08, y + 0.52, middle + 0.08, y + 0.68, half)
+        rect("m1", middle - 0.13, y + 0.42, middle + 0.13, y + 0.78, half)
+        rect("via1", middle - 0.095, y + 0.505, middle + 0.095, y + 0.695, half)
+
+    # series links at alternate ends; gp enters at the inner ends of the reset and first leak rows
+    outer = -CENTRE - leak.width + 0.15
+    for i in range(LEAK_COUNT):
+        x = inner if i % 2 == 0 else outer
+        rect("m1", x - 0.08, leak_rows[i + 1] + 0.02, x + 0.08, leak_rows[i] + 0.28, half)
+    stack(GP_TRACK[0], LEAK_Y0 + 1.0, GP_TRACK[1], LEAK_Y0 + 1.62, 1, 5, half)
+    rect("m1", GP_TRACK[0], LEAK_Y0 + 1.0, inner + 0.08, LEAK_Y0 + 1.3, half)
+    rect("m1", inner - 0.08, LEAK_Y0 + 0.02, inner + 0.08, LEAK_Y0 + 1.3, half)
+
+    # vbg at the outer end of the reset row and the far end of the last leak row
+    reset_outer = -CENTRE - reset.width + 0.15
+    rect("m1", LEAK_INNER, LEAK_Y0 + 0.02, reset_outer + 0.08, LEAK_Y0 + 0.28, half)
+    last = leak_rows[-1]
+    if LEAK_COUNT % 2:
+        rect("m1", LEAK_INNER, last + 0.02, outer + 0.08, last + 0.28, half)
+    else:
+        rect("m1", inner - 0.08, last + 0.02, 0, last + 0.28, half)
+        rect("m1", -0.3, LEAK_RING_BOTTOM + RING - 0.1, 0, last + 0.28, half)
+
+    # leak gates to vss
+    middle = -CENTRE - leak.width / 2
+    rect("m2", middle - 0.15, LEAK_RING_BOTTOM - 1.0, middle + 0.15, leak_rows[1] + 0.75, half)
+    rect("m2", VSS_LINE[0], LEAK_RING_BOTTOM - 1.0, middle + 0.15, LEAK_RING_BOTTOM - 0.7, half)
+
+reset_gate = CENTRE + reset.width / 2
+rect("m2", -reset_gate - 0.15, LEAK_Y0 + 0.45, reset_gate + 0.15, LEAK_Y0 + 0.75)
+stack(-0.25, LEAK_Y0 + 0.45, 0.25, LEAK_Y0 + 0.75, 2, 3)
+ring(ntap, LEAK_INNER - RING, LEAK_RING_BOTTOM, -LEAK_INNER + RING, LEAK_RING_TOP)
+rect("nwell", LEAK_INNER - RING - 0.4, LEAK_RING_BOTTOM - 0.4, -LEAK_INNER + RING + 0.4, LEAK_RING_TOP + 0.4)
+
+# range switches: p side left, n side its mirror, the two inverters between them
+switch_pmos = Mos("pmos", SWITCH_P_W, SWITCH_L, 2)
+switch_nmos = Mos("nmos", SWITCH_N_W, SWITCH_L, 1)
+inv_range = (Mos("pmos", INV_RANGE_P_W, INV_L), Mos("nmos", INV_RANGE_N_W, INV_L))
+inv_settle = (Mos("pmos", INV_SETTLE_P_W, INV_L), Mos("nmos", INV_SETTLE_N_W, INV_L))
+SWITCH_TOP = LEAK_RING_BOTTOM - 0.4 - 3.0
+SWITCH_X0 = -3.5 - switch_pmos.width - 2 * switch_pmos.pitch
+SWITCH_HALF = 7.0
+TAP_TOP = SWITCH_TOP - 0.4
+PMOS_BASE = TAP_TOP - 0.6 - 2.7 - switch_pmos.finger
+NMOS_BASE = PMOS_BASE - 1.8 - switch_nmos.finger
+SWITCH_BASE = NMOS_BASE - 3.3
+ABOVE = PMOS_BASE + switch_pmos.finger
+TOP_TRACKS = {name: (ABOVE + 0.9 + k * 0.6, ABOVE + 1.26 + k * 0.6) for k, name in enumerate(("range", "range_b", "settle"))}
+BOTTOM_TRACKS = {name: (SWITCH_BASE + 1.0 + k * 0.6, SWITCH_BASE + 1.36 + k * 0.6)
+                 for k, name in enumerate(("settle", "range", "range_b"))}
+SWITCH_TRACKS = {"bp": (0.3, 1.1), "vyp": (1.5, 2.3), "vgc": (2.7, 3.5)}
+below = shift(0, NMOS_BASE, flip_y=True)
+
+for flip in (False, True):
+    half = shift(0, 0, flip_x=flip)
+    side = -1 if flip else 1
+    for k in (0, 2):
+        place(switch_pmos.cell, half * shift(SWITCH_X0 + k * switch_pmos.pitch, PMOS_BASE))
+    for k in (1, 2):
+        place(switch_nmos.cell, half * shift(SWITCH_X0 + k * switch_pmos.pitch, NMOS_BASE))
+
+    # stripes bp, vy, bp, vgc, bp; the middle three drop to the nmos pair
+    stripes = [SWITCH_X0 + switch_pmos.stripe(k) for k in range(5)]
+    for k, net in enumerate(("bp", "vyp", "bp", "vgc", "bp")):
+        via1_on_stripe(half, stripes[k], PMOS_BASE + centre(SWITCH_TRACKS[net]))
+        if 1 <= k <= 3:
+            rect("m1", stripes[k] - 0.08, NMOS_BASE + switch_nmos.finger - 0.1, stripes[k] + 0.08, PMOS_BASE + 0.1, half)
+    for net, line in (("vyp", SIDE_LINES[0]), ("bp", SIDE_LINES[1])):
+        track = SWITCH_TRACKS[net]
+        rect("m2", line[0], PMOS_BASE + track[0], stripes[-1] + 0.2, PMOS_BASE + track[1], half)
+        stack(line[0], PMOS_BASE + track[0], line[1], PMOS_BASE + track[1], 2, 3, half)
+
+    # gates: pmos pairs above, nmos singles below
+    for k, net in ((0, "range"), (2, "range_b")):
+        x = gate_contact(half, SWITCH_X0 + switch_pmos.poly(k)[0], SWITCH_X0 + switch_pmos.poly(k + 1)[1], ABOVE + 0.15)
+        via_to_track(side * x, ABOVE + 0.245, TOP_TRACKS[net])
+    for k, net in ((1, "range_b"), (2, "range")):
+        left, right = SWITCH_X0 + switch_pmos.poly(k)[0], SWITCH_X0 + switch_pmos.poly(k)[1]
+        x = gate_contact(half * below, left - 0.085, right + 0.085, 0.15)
+        via_to_track(side * x, NMOS_BASE - 0.245, BOTTOM_TRACKS[net])
+
+# inverters: drains joined across the gap, gates contacted above and below
+GAP_MIDDLE = (NMOS_BASE + switch_nmos.finger + PMOS_BASE) / 2
+INPUTS = {"range": -3.0, "settle": 1.6}
+for (pmos, nmos), x, net, out in ((inv_range, -2.5, "range", "range_b"), (inv_settle, -0.66, "settle", "settle_b")):
+    place(pmos.cell, shift(x, PMOS_BASE))
+    place(nmos.cell, shift(x, NMOS_BASE))
+    source, drain = x + pmos.stripe(0), x + pmos.stripe(1)
+    rect("m1", source - 0.08, PMOS_BASE + pmos.finger - 0.1, source + 0.08, TAP_TOP - 0.3)
+    rect("m1", source - 0.08, SWITCH_BASE + 0.3, source + 0.08, NMOS_BASE + 0.1)
+    rect("m1", drain - 0.08, NMOS_BASE + nmos.finger - 0.1, drain + 0.08, PMOS_BASE + 0.1)
+    middle = gate_contact(None, x + pmos.poly(0)[0], drain + 0.32, PMOS_BASE + pmos.finger + 0.15)
+    via_to_track(middle, PMOS_BASE + pmos.finger + 0.245, TOP_TRACKS[net])
+    middle = gate_contact(below, x + nmos.poly(0)[0], drain + 0.32, 0.15)
+    via_to_track(middle, NMOS_BASE - 0.245, BOTTOM_TRACKS[net])
+    stack(drain - 0.2, GAP_MIDDLE - 0.3, drain + 0.2, GAP_MIDDLE + 0.3, 1, 3)
+    if out == "range_b":
+        INPUTS["range_b"] = drain
+    else:
+        rect("m3", drain - 0.2, GAP_MIDDLE - 0.3, drain + 0.2, LEAK_Y0 + 0.75)
+
+# gate nets joined above and below
+for net, x in INPUTS.items():
+    rect("m3", x - 0.2, BOTTOM_TRACKS[net][0], x + 0.2, TOP_TRACKS[net][1])
+    for track in (TOP_TRACKS[net], BOTTOM_TRACKS[net]):
+        stack(x - 0.2, track[0], x + 0.2, track[1], 2, 3)
+for track in [*TOP_TRACKS.values(), *BOTTOM_TRACKS.values()]:
+    rect("m2", -SWITCH_HALF + 0.8, track[0], SWITCH_HALF - 0.8, track[1])
+rect("m2", -SWITCH_HALF, PMOS_BASE + SWITCH_TRACKS["vgc"][0], SWITCH_HALF, PMOS_BASE + SWITCH_TRACKS["vgc"][1])
+ntap(-SWITCH_HALF, TAP_TOP - 0.6, SWITCH_HALF, TAP_TOP)
+ptap(-SWITCH_HALF, SWITCH_BASE, SWITCH_HALF, SWITCH_BASE + 0.6)
+rect("nwell", -SWITCH_HALF - 0.4, PMOS_BASE - 0.6, SWITCH_HALF + 0.4, SWITCH_TOP)
+
+# side lines down to the switches, vss lines from the switch ties up to the core ring
+for side in (1, -1):
+    for net, line, track in (("vyp", SIDE_LINES[0], "vyp"), ("bp", SIDE_LINES[1], "bp")):
+        x1, x2 = sorted((side * line[0], side * line[1]))
+        other = {"vyp": "vyn", "bp": "bn"}[net] if side < 0 else net
+        rect("m3", x1, PMOS_BASE + SWITCH_TRACKS[track][0], x2, crossing[other])
+    x1, x2 = sorted((side * VSS_LINE[0], side * VSS_LINE[1]))
+    rect("m2", x1, SWITCH_BASE, x2, CORE_BOTTOM + RING)
+    rect("m1", min(x1, -side * SWITCH_HALF), SWITCH_BASE, max(x2, -side * SWITCH_HALF), SWITCH_BASE + 0.6)
+    stack(x1, SWITCH_BASE, x2, SWITCH_BASE + 0.6, 1, 2)
+    ring_edge = sorted((side * (CORE_RING - RING), side * CORE_RING))
+    rect("m2", min(x1, ring_edge[0]), CORE_BOTTOM, max(x2, ring_edge[1]), CORE_BOTTOM + RING)
+    stack(ring_edge[0], CORE_BOTTOM, ring_edge[1], CORE_BOTTOM + RING, 1, 2)
+
+# port and probe labels
+label("vyp", "m3", centre(SIDE_LINES[0]), crossing["vyp"] - 2.0)
+label("vyn", "m3", -centre(SIDE_LINES[0]), crossing["vyn"] - 2.0)
+label("vxp", "m2", CELL_EDGE + 0.3, centre(vx_tracks["vxp"]))
+label("vxn", "m2", -CELL_EDGE - 0.3, centre(vx_tracks["vxn"]))
+label("outp", "m3", centre(INNER_STRAP), quad_top + RING + 1.0)
+label("outn", "m3", -centre(INNER_STRAP), quad_top + RING + 1.0)
+label("tail", "m3", centre(INNER_STRAP), centre(tail_buses[0]))
+label("vgc", "m2", 0, PMOS_BASE + centre(SWITCH_TRACKS["vgc"]))
+label("vbg", "m1", LEAK_INNER - RING / 2, LEAK_Y0)
+label("range", "m3", INPUTS["range"], NMOS_BASE + 1.0)
+label("settle", "m3", INPUTS["settle"], NMOS_BASE + 1.0)
+label("vdd", "m1", SWITCH_HALF - 0.3, TAP_TOP - 0.3)
+label("vss", "m1", 0, quad_top + 0.6 + RING / 2)
+label("gp", "m3", centre(GATE_LINE), CORE_BOTTOM - 2.0)
+label("gn", "m3", -centre(GATE_LINE), CORE_BOTTOM - 2.0)
+label("qp", "m3", centre(MIDDLE_STRAP), vy_top)
+label("qn", "m3", centre(OUTER_STRAP), vy_top)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
