@@ -3,7 +3,8 @@ tubular-tap settle released at four phases of full-scale data
 .include fixture.spice
 .option method=gear reltol=1e-4
 
-.param phase=0 start=2u
+* released 1.2 us in, over four reset time constants at the slowest corner; the output's last 80 ns are judged
+.param phase=0 start=1.2u
 .param release={start+phase*10n/360}
 vsupply vdd 0 {vdd}
 vrange range_drive 0 0
@@ -23,9 +24,9 @@ save v(x1.xcore.gp) v(x1.xcore.gn) v(outp) v(outn)
 foreach degrees 0 90 180 270
   alterparam phase = $degrees
   reset
-  tran 50p 2.1u
+  tran 50p 1.3u
   let gate_diff = (v(x1.xcore.gp) - v(x1.xcore.gn))*1e3
-  meas tran release_gate_mv avg gate_diff from=2.03u to=2.08u
+  meas tran release_gate_mv avg gate_diff from=1.23u to=1.28u
   let out = v(outp) - v(outn)
   wrdata release_{$degrees}.txt out
 end
@@ -34,7 +35,7 @@ end
 alterparam phase = 0
 alterparam start = 1n
 reset
-tran 50p 2.1u
+tran 50p 1.3u
 let out = v(outp) - v(outn)
 wrdata release_none.txt out
 .endc

@@ -18,16 +18,16 @@ xcb_n gn bn cap_cmim w=6.3u l=6.3u ; as xcb_p
 
 * range switches on the driven plates of c_b
 xsw_yp_n vyp range_b bp vss sg13_lv_nmos w=2u l=0.13u ; nmos half, little use near vdd - 0.3 v
-xsw_yp_p vyp range bp vdd sg13_lv_pmos w=8u l=0.13u ; r_on c_b pole above 10 ghz
+xsw_yp_p vyp range bp vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; v_sg only 0.3 v above |v_t| at ss with vy at vdd - 0.3 v, so three times the vgc side: its r_on against c_b and bp's wiring set the low range's bandwidth
 xsw_gp_n vgc range bp vss sg13_lv_nmos w=2u l=0.13u ; as xsw_yp_n
-xsw_gp_p vgc range_b bp vdd sg13_lv_pmos w=8u l=0.13u ; as xsw_yp_p
+xsw_gp_p vgc range_b bp vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; differential current returns through the other side's switch, r_on c_b pole near 10 ghz at tt
 xsw_yn_n vyn range_b bn vss sg13_lv_nmos w=2u l=0.13u ; as xsw_yp_n
-xsw_yn_p vyn range bn vdd sg13_lv_pmos w=8u l=0.13u ; as xsw_yp_p
+xsw_yn_p vyn range bn vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; as xsw_yp_p
 xsw_gn_n vgc range bn vss sg13_lv_nmos w=2u l=0.13u ; as xsw_yp_n
-xsw_gn_p vgc range_b bn vdd sg13_lv_pmos w=8u l=0.13u ; as xsw_yp_p
+xsw_gn_p vgc range_b bn vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as xsw_gp_p
 
 * gate dc from vbg, wells at vbg
-xlk1_p gp vss lkp1 vbg sg13_lv_pmos w=0.15u l=12u ; pseudo-resistor of six reset-pmos copies in triode, near square-law symmetric so the gate swing does not rectify
+xlk1_p gp vss lkp1 vbg sg13_lv_pmos w=0.15u l=12u ; pseudo-resistor of six minimum-width pmos in triode, near square-law symmetric so the gate swing does not rectify
 xlk2_p lkp1 vss lkp2 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
 xlk3_p lkp2 vss lkp3 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
 xlk4_p lkp3 vss lkp4 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
@@ -39,11 +39,11 @@ xlk3_n lkn2 vss lkn3 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
 xlk4_n lkn3 vss lkn4 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
 xlk5_n lkn4 vss lkn5 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
 xlk6_n lkn5 vss vbg vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
-xrs_p gp settle_b vbg vbg sg13_lv_pmos w=0.15u l=5u ; sets the reset time constant inside 0.1-0.3 us over the corners with 0.19 pf on the gate
-xrs_n gn settle_b vbg vbg sg13_lv_pmos w=0.15u l=5u ; as xrs_p
+xrs_p gp settle_b vbg vbg sg13_lv_pmos w=0.15u l=3.8u ; sets the reset time constant inside 0.1-0.3 us over the corners with the drawn gate's 0.23 pf, 40 ff of it wiring
+xrs_n gn settle_b vbg vbg sg13_lv_pmos w=0.15u l=3.8u ; as xrs_p
 
 * range and settle inverters
-xinv_r_p range_b range vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives four switch gates
+xinv_r_p range_b range vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives the vgc-side pmos and the vy-side nmos gates
 xinv_r_n range_b range vss vss sg13_lv_nmos w=1u l=0.13u ; as xinv_r_p
 xinv_s_p settle_b settle vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; two small reset gates
 xinv_s_n settle_b settle vss vss sg13_lv_nmos w=0.3u l=0.13u ; as xinv_s_p

@@ -1,23 +1,81 @@
-Margins at the corners
-======================
+Core headroom
+=============
 
-Two project rows from the design review are not met yet. Every figure here is
-from the schematic (no block is drawn yet), from the sign-off run named in the
-README.
+The core stacks the tail, the Vy pair and the quad under the outputs. The
+quad's source sits at Vx_cm − V_GS(quad), with Vx_cm at VDD − 0.1 V, and the
+tail near 0.09 V at the slow corners. The ``operate`` bench takes V_DS − V_DSsat
+of every core device sample by sample over the last 200 ns of 6 us of
+full-scale data at full weight (design review case 17). The project row
+``core_headroom`` asks for 30 mV.
 
-The core's saturation margin, V_DS less V_DSsat over a full-scale record at
-full weight, is 29.7 mV at tt on the conducting quad devices, against the
-review's 30 mV. At ss_hot both the Vy pair (−41 mV) and the quad (−27 mV) sit
-below saturation, and at ff_hot the quad reaches −54 mV, although every
-binding row still holds at those corners. The long-channel quad of the weight
-linearity fix needs more V_GS than the plan assumed, which takes headroom from
-the Vy pair at ss_cold (32.9 mV) and from the quad at the hot corners.
+Quad
+----
 
-The bleed current falls to 97 uA at ss_hot against the review's 100 uA,
-because VCMREF = VDD − I_cm·R_cm follows the resistor corner while the tail
-current does not. The same scheme moves the output common mode
-(``outcm_below_vdd_v`` of the ``cmfb`` bench) from 0.316 V below the supply at
-tt to 0.345 V at ss_hot and 0.290 V at ff_cold, just outside the planned 0.30
-to 0.34 V at those two corners; ss_cold gives 0.320 V and ff_hot 0.306 V.
+The quad's margin is V_T − V_GD, and V_GD = Vx_cm + v_x/2 − (VDD − d − s/2),
+where d is the output common mode's drop below VDD and s the output swing.
+The quad's own V_GS drops out, so a wider or narrower quad does not move it.
+The first circuit had d near 0.30 V and left the quad at −54 mV at ff_hot.
+I_cm was cut by a tenth (22.5 um mirror output), so d is now 0.24 to 0.29 V
+and the quad holds 37 mV at ff_hot and 53 mV at ss_hot (``operate`` on a copy
+of the tree, schematic). The extra bleed current needs a wider bleed PMOS
+(72/0.3 um) to keep the OTA's output high enough for the loop gain, which then
+stays at 22 dB or more at the five corners. Since the core was drawn, the
+bleed PMOS is 60/0.25 um, of the same W/L, for the output's capacitance (see
+the note on the drawn core).
 
-Both rows stand in the pending list until the corners are closed.
+Vy pair
+-------
+
+The Vy pair's V_DS is Vx_cm − V_GS(quad) − V_tail. At ss_hot the quad needs
+about 0.69 V of V_GS, which leaves the Vy pair 0.20 V, while its V_DSsat at
+the current peak is near 0.29 V. Three attempts were made, each judged with
+``operate`` at ss_hot on a copy of the tree (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Core
+     - Vy pair margin at ss_hot
+     - Cost
+   * - 1
+     - 14/1.2 quad, 40 um Vy pair
+     - −143 mV
+     - dynamic range 37.2 dB at ss_hot
+   * - 2
+     - 20/1.2 quad, 80 um Vy pair, 35 fF and then 60 fF input capacitors
+     - −61 mV, −89 mV
+     - none beyond the larger gate swing
+   * - 3
+     - 20/1.2 quad, 120 um Vy pair, 60 fF input capacitors
+     - −66 mV
+     - dynamic range 40.9 dB at ff_hot, under the 2 dB that extraction needs
+
+A wider quad lowers its V_GS, but 24/1.2 um already gives 1.12 % of weight
+linearity at ss_cold. Vx_cm can rise by at most 25 mV before the weight's
+positive peak passes the supply, and the tail cannot fall below about 70 mV
+without losing its current. The row would need about 120 mV more at ss_hot,
+which none of these levers gives. The circuit keeps attempt 2 with 60 fF
+capacitors. At ss_hot the Vy pair works partly in triode, which shows as
+THD in the high range of −35.7 dBc against the specification's −34 dBc, and
+the weight linearity (0.09 %) and dynamic range (43.3 dB) hold there. The
+row stands in the pending list with its best figures.
+
+With the core drawn and extracted (the sign-off run of the commit that adds
+the note on the drawn core), the row gives −73.5 mV at ss_hot and 23.0 mV at
+ss_cold, both the Vy pair's, and 42.1 mV at ff_hot, 88.0 mV at tt and
+108.6 mV at ff_cold. The gates' wiring lowers the gate swing, so THD in the
+high range is −38.5 dBc at ss_hot there, and the weight linearity (0.18 %) and
+dynamic range (41.8 dB) still hold. The row carries these three attempts as
+its records of being out of reach.
+
+Dynamic range
+-------------
+
+Most of the output noise is the gates' kT/C. The gate node has a resistor to
+VBG and its capacitance, so its noise voltage is kT/C whatever the element,
+and almost all of it lies above the 1 kHz start of the integration. The data
+reach the gate through the fraction α = C_in/C_gate of the input capacitors,
+so the dynamic range from this source goes as C_in/√C_gate. The 30 fF C_gc of
+the first circuit only added to C_gate and was removed, and C_a and C_b were
+raised from 35 to 60 fF, which gave about 3.5 dB at ss_hot.

@@ -7,8 +7,9 @@ fix, and the run that covers it with its result at the typical corner. Rows
 that need the other corners name them, and the corner part stands in the
 pending list until those runs are closed.
 
-All results are from the schematic (no block is drawn yet), taken from the
-sign-off run named in the README.
+All results at tt are from the sign-off run of the commit that adds the note
+on the drawn core, with the Gilbert core extracted from its layout and the
+other blocks as schematics, as in the run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -25,11 +26,11 @@ sign-off run named in the README.
        ss_cold the gates sag about 0.15 V below VBG and the tail falls into
        triode.
      - High
-     - A leakage device in weak inversion at each gate, biased from a
-       replica that carries I_set of about 5 nA. The device is a PMOS with its
-       well at VBG (see the note on the leakage device).
+     - A leakage device at each gate that carries the gate current with a
+       few millivolts of drop. It is now a chain of six PMOS in triode with
+       their wells at VBG (see the note on the leakage element and case 14).
      - ``lf`` prints ``gate_offset_mv`` for each gate and ``tail_vds_v``.
-       Row ``gate_offset`` (within 10 mV) holds at tt: −0.06 mV on each gate.
+       Row ``gate_offset`` (within 10 mV) holds at tt: −0.48 mV on each gate.
        ``lf`` and ``noise`` run at every corner in the sign-off run.
    * - 2
      - Reset through the leakage device's gate driven to VDD stalls at
@@ -39,7 +40,7 @@ sign-off run named in the README.
        while ``settle`` is high.
      - ``startup`` with the gates started at 0 V and at VDD prints
        ``gate_release_mv``. Row ``gate_release`` (within 2 mV) holds at tt:
-       −0.02 mV.
+       −0.03 mV.
    * - 3
      - A fast reset released while data runs stores the data's instantaneous
        value on the gates, and HD2 reaches about −30 dBc.
@@ -48,13 +49,15 @@ sign-off run named in the README.
        ``settle`` held at least 2 us, so the gates store the data's mean.
      - ``release`` lets ``settle`` fall at 0, 90, 180 and 270 degrees of
        full-scale 100 MHz data and prints the gates' differential DC. Project
-       row ``release_gate_dc`` (within 2 mV) holds at tt: −0.58 to 0.57 mV,
+       row ``release_gate_dc`` (within 2 mV) holds at tt: −0.60 to 0.62 mV,
        largest at 0 and 180 degrees, where the gates' lag behind the data is
        largest. ``reset`` prints the reset time constant, and project row
-       ``reset_time_constant`` (0.1 to 0.3 us) holds at tt: 0.168 us. The
+       ``reset_time_constant`` (0.1 to 0.3 us) holds at tt: 0.181 us. The
        first 6 um reset PMOS missed both at ff_cold (see the note on data
-       left at release). The THD comparison with an undisturbed run is not
-       built yet and is listed as pending.
+       left at release). The same bench writes the output over the 80 ns
+       after each release and over the same span of a run released 1.2 us
+       earlier, and project row ``release_thd_change`` (within 1 dB) compares
+       their THD: 0.002 to 0.049 dB at tt.
    * - 4
      - With a fixed 0.375 V drop across R_L, the bleed current turns negative
        at ff_cold and the loop loses its gain.
@@ -64,8 +67,8 @@ sign-off run named in the README.
        every corner.
      - ``cmfb`` prints ``bleed_ua`` per side and vbleed's distance from both
        rails. Rows ``bleed_current`` (at least 100 uA), ``cmfb_loop_gain`` (at
-       least 20 dB) and ``cmfb_stability`` hold at tt: 156 uA, 24.9 dB,
-       69.8°.
+       least 20 dB) and ``cmfb_stability`` hold at tt: 249 uA, 24.1 dB,
+       63.8°.
    * - 5
      - The low-frequency sweep began at 1 kHz while the corner could fall to
        about 1 Hz, so the extractor found no crossing.
@@ -73,7 +76,7 @@ sign-off run named in the README.
      - The ``lf`` sweep starts at 1 mHz, and the extractor fails when it
        finds no crossing rather than printing a figure.
      - Extractor tests with high-pass corners at 0.1 Hz, 1 kHz and 0.9 MHz and
-       a sweep with no crossing pass. ``lf`` gives 0.19 MHz in each range at tt.
+       a sweep with no crossing pass. ``lf`` gives 0.045 MHz in each range at tt.
    * - 6
      - One k fitted over Vy in volts leaves 25 to 67 % error because both
        ranges give the same output at their own full scale.
@@ -82,35 +85,37 @@ sign-off run named in the README.
        the ratio printed.
      - Extractor tests with a bilinear surface whose gain halves in the high
        range (0 %) and with a 10 % error in one range pass. ``tap`` gives
-       1.64 % with a k ratio of 0.9993.
+       1.12 % with a k ratio of 1.0002.
    * - 7
      - With Vx at VDD − 0.15 V the Vy pair is left 0.09 to 0.13 V at ss_cold
        and compresses the data peaks.
      - High
      - Vx common mode at VDD − 0.10 V, tail V_DS of 0.10 to 0.12 V from the
        resistor under the VBG replica.
-     - ``noise`` prints V_DS − V_DSsat of each core device over a full-scale
-       record. Row ``core_headroom`` (at least 30 mV) is missed at tt by the
-       quad (29.7 mV) and listed as pending.
+     - ``operate`` prints V_DS − V_DSsat of the Vy pair and the quad sample by
+       sample after 6 us of full-scale data (case 17). Row ``core_headroom``
+       (at least 30 mV) is missed by the Vy pair at ss_cold and ss_hot and
+       listed as pending.
    * - 8
      - A square-law quad at V_ov = 0.2 V gives 2 % of weight nonlinearity.
      - High
      - The first cut showed the quad's output conductance as the larger
        cause. The quad moved to strong inversion with a long channel (see the
        note on weight linearity).
-     - ``linearity`` gives 0.75 % at tt. The sweep over quad sizes is
+     - ``linearity`` gives 0.39 % at tt. The sweep over quad sizes is
        recorded in the note.
    * - 9
      - At W·L = 7 um² per quad device the 3σ weight offset is 4.7 mV.
      - Medium
-     - W·L of 16 um² per quad device, each a separate instance.
-     - ``offset`` with 50 samples gives −1.97 to 2.11 % (3σ about the mean). The
-       200-sample run outside CI has not been made yet.
+     - W·L of 24 um² per quad device (20/1.2 um), each a separate instance.
+     - ``offset`` with 50 samples gives −2.03 to 2.12 % (3σ about the mean),
+       and ``make mismatch`` with 200 samples −1.95 to 1.88 % (see the note on
+       mismatch).
    * - 10
      - A 100 kohm shunt beside the reference source takes about 10 % of it.
      - Low
      - 10 Mohm and 0.5 pF beside the 50 uA source.
-     - ``idd`` prints ``tail_ma``: 1.50 mA.
+     - ``idd`` prints ``tail_ma``: 1.48 mA.
 
 Cases from the second review
 ----------------------------
@@ -133,14 +138,81 @@ Cases from the second review
        0.11 V, so only the PMOS mirror sets its current. This circuit never
        had the stacked form.
      - Project row ``thd_high_mismatch_ss_cold``, 10 samples at ss_cold:
-       −45.1 dBc in the worst sample, every sample met.
+       −43.4 dBc in the worst sample, every sample met.
    * - 12
      - VLK's decoupling capacitor charged by 5 nA takes about 160 us, long
        after start-up passes, and the gates have no DC path meanwhile.
      - High
-     - Held for the plan. VLK has no capacitor, and with the PMOS leakage
-       device it rises through the replica diode, so it settles at power-up
-       within the supply ramp. ``settle`` is released 2.3 us after the supply
-       reaches 90 %.
-     - ``startup`` prints ``vlk_settle_us``. Project row
-       ``vlk_before_release`` (at most 2.3 us) holds at tt: 0.02 us.
+     - Held for the plan, then made moot by case 14. VLK and its replica are
+       gone, and the gates reach VBG through the reset PMOS and the triode
+       chain. ``settle`` is released 2.3 us after the supply reaches 90 %.
+     - ``startup`` prints ``vbg_settle_us``. Project row
+       ``vbg_before_release`` (at most 2.3 us): 0 us at tt.
+
+Cases from the review of the first circuit
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 13
+     - Weight linearity at ss_cold (1.62 %) and ff_cold (1.26 %), blamed in
+       the first note on the quad's drain conductance. The ac decomposition
+       puts most of it in the quad's steering.
+     - High
+     - The note on weight linearity is rewritten around the steering term.
+       The quad is 20/1.2 um under an 80 um Vy pair. An offset-pair doublet
+       met the row with 0.35 % but tripled the weight offset, and was dropped.
+     - ``benches/blocks/quad_ac.sp`` (``make quad``) prints the quad's g_m,
+       the transconductance and the output impedance at nine weights.
+       ``linearity`` at every corner, and row
+       ``weight_linearity_mismatch_ss_cold`` with 10 samples.
+   * - 14
+     - The leakage PMOS conducts like a diode and rectifies the gate swing,
+       so after 10 us of full-scale data the gates sit 20 to 31 mV below VBG
+       and the tail and bleed follow.
+     - High
+     - Six PMOS in series in triode, gates at 0 V and wells at VBG, whose
+       current is near odd in the swing (see the note on the leakage element).
+     - ``operate`` runs 6 us of full-scale data at full weight in each range.
+       Rows ``gate_cm_after_data`` (within 10 mV), ``tail_vds_after_data``
+       (at least 70 mV) and ``bleed_after_data`` (at least 100 uA).
+   * - 15
+     - The quad's margin equals V_T − V_GD and follows the output common
+       mode's drop d below VDD, not the quad's V_GS. It was −54 mV at ff_hot.
+       The note on margins had the direction of the V_GS effect wrong.
+     - High
+     - I_cm cut by a tenth, so d falls from about 0.30 to 0.27 V, and the
+       bleed PMOS widened to 72 um to carry the extra current at the same V_SG
+       (60/0.25 um, of the same W/L, since the core was drawn).
+       The tracking VCMREF of the review was not needed for the quad.
+     - Row ``core_headroom`` taken by ``operate``, which prints the quad's and
+       the Vy pair's least margin apart. ``cmfb`` prints d as
+       ``outcm_below_vdd_v``.
+   * - 16
+     - The bleed is I_tail/2 − 20·I_cm, so its shortfall at ss_hot comes from
+       the tail-to-I_cm ratio, not from the resistor corner.
+     - Medium
+     - No replica at the tail's voltage. The lower I_cm of case 15 raises the
+       bleed at ss_hot from 97 to about 190 uA, and the 80 um Vy pair and the
+       replica at its density set the tail near 0.09 V there.
+     - Rows ``bleed_current`` and ``bleed_after_data`` at every corner and at
+       the crossings (see the note on crossings).
+   * - 17
+     - The headroom figure took V_DSsat from the quiescent ``.op``, while the
+       least V_DS falls at the current peak, where V_DSsat is 14 to 27 mV
+       higher.
+     - Medium
+     - Each core device has a one-finger shadow in the ``operate`` bench,
+       driven through voltage sources by the core's own node voltages, whose
+       V_DSsat is saved sample by sample. The shadow needs no instance name in
+       the core, so it works on the extracted netlist.
+     - Row ``core_headroom`` from ``operate``. It is missed by the Vy pair at
+       ss_cold and ss_hot and stands in the pending list (see the note on
+       core headroom).

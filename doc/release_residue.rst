@@ -34,3 +34,7 @@ The whole sign-off run named in the README gives the figures at every corner.
 The plan's upper bound of 0.3 us leaves little room for a longer device: τ is
 already 0.25 us at ss_hot, and the gates must reach VBG within the 2 us that
 ``settle`` is held.
+
+The reset PMOS is 0.15/5 um in commit 428e352. Since the core was drawn, each
+gate carries about 40 fF of wiring, and the reset PMOS is 0.15/3.8 um to keep
+τ inside 0.1 to 0.3 us (see the note on the drawn core).

@@ -11,9 +11,10 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 VY_W, VY_L, VY_FINGERS = 80.0, 0.13, 80
 QUAD_W, QUAD_L, QUAD_FINGERS = 20.0, 1.2, 4
 CAP_W, CAP_L = 6.3, 6.3
-SWITCH_N_W, SWITCH_P_W, SWITCH_L = 2.0, 8.0, 0.13
+SWITCH_N_W, SWITCH_VY_W, SWITCH_GC_W, SWITCH_L = 2.0, 24.0, 8.0, 0.13
+SWITCH_VY_FINGERS = 6
 LEAK_W, LEAK_L, LEAK_COUNT = 0.15, 12.0, 6
-RESET_W, RESET_L = 0.15, 5.0
+RESET_W, RESET_L = 0.15, 3.8
 INV_RANGE_P_W, INV_RANGE_N_W = 2.0, 1.0
 INV_SETTLE_P_W, INV_SETTLE_N_W = 0.5, 0.3
 INV_L = 0.13
@@ -22,6 +23,7 @@ INV_L = 0.13
 TAIL_BUS, QUAD_BUS = 0.8, 0.8
 TAIL_STRAP, OUT_STRAP, Q_STRAP = 1.4, 1.4, 0.8
 SIDE_LINE = 0.6
+Q_GAP = 1.0
 RING = 0.6
 
 GRID = 0.005
@@ -182,7 +184,8 @@ VY_STEP = 2 * vy.pitch
 VY_SPAN = (VY_ROW_UNITS - 1) * VY_STEP + vy.width
 VY_X0 = -VY_SPAN / 2
 VY_DUMMY = vy.width + 0.21
-VY_DRAIN = ((0.03, VY_FINGER / 2 - 0.11), (VY_FINGER / 2 + 0.11, VY_FINGER - 0.03))
+# drain tracks narrow and 0.44 um apart along the rows: at 0.22 um they coupled qp and qn by about 10 fF
+VY_DRAIN = ((0.03, 0.28), (VY_FINGER - 0.28, VY_FINGER - 0.03))
 # gp and gn tracks 1.8 um apart: at minimum space they coupled the two gates by 6 fF a row
 VY_GATE = ((VY_FINGER + 0.75, VY_FINGER + 1.11), (VY_FINGER + 2.91, VY_FINGER + 3.27))
 VY_HALF = 0.30 + VY_GATE[1][1]
@@ -199,8 +202,9 @@ QUAD_ROW_GAP = 2.44
 
 # core straps on the left; the right ones are their mirrors
 INNER_STRAP = (VY_X0 - VY_DUMMY - 0.6 - max(TAIL_STRAP, OUT_STRAP), VY_X0 - VY_DUMMY - 0.6)
-MIDDLE_STRAP = (INNER_STRAP[0] - 0.4 - Q_STRAP, INNER_STRAP[0] - 0.4)
-OUTER_STRAP = (MIDDLE_STRAP[0] - 0.4 - Q_STRAP, MIDDLE_STRAP[0] - 0.4)
+# straps 1 um apart, as tail, qp and qn run side by side over the height of the core
+MIDDLE_STRAP = (INNER_STRAP[0] - Q_GAP - Q_STRAP, INNER_STRAP[0] - Q_GAP)
+OUTER_STRAP = (MIDDLE_STRAP[0] - Q_GAP - Q_STRAP, MIDDLE_STRAP[0] - Q_GAP)
 CORE_RING = OUTER_STRAP[0] - 0.7
 
 # capacitor array: gp and gn run down a channel in its middle
@@ -256,8 +260,8 @@ def vy_pair(y):
         vy_row(shift(0, middle - TAIL_BUS / 2 - 0.30, flip_y=True), patterns[pair], pair == 1)
         vy_row(shift(0, middle + TAIL_BUS / 2 + 0.30), patterns[1 - pair], pair == 0)
         bus = (middle - TAIL_BUS / 2, middle + TAIL_BUS / 2)
+        # metal1 only: a metal2 bus beside the drain tracks coupled the tail to qp and qn
         rect("m1", INNER_STRAP[0], bus[0], -INNER_STRAP[0], bus[1])
-        stack(VY_X0, bus[0], -VY_X0, bus[1], 1, 2)
         for strap in (INNER_STRAP, mirrored(INNER_STRAP)):
             stack(strap[0], bus[0], strap[1], bus[1], 1, 3)
         buses.append(bus)
@@ -389,7 +393,10 @@ for side in (1, -1):
     stack(middle - 0.5, CORE_BOTTOM, middle + 0.5, CORE_BOTTOM + RING, 1, 5)
 
 # bottom plates out to the side lines, left and right halves joined under the bottom dummies
-LINES = {"vyp": (0, 2), "bp": (1, 3), "vyn": (2, 0), "bn": (3, 1)}
+# from the array outward, bp, vyp, vyn, bn on the left and bn, vyn, vyp, bp on the right, and the crossings
+# under the array in the same order: each switched plate has only its own data line beside it, as one beside
+# the other data line cut the low range's bandwidth
+LINES = {"bp": (0, 3), "vyp": (1, 2), "vyn": (2, 1), "bn": (3, 0)}
 crossing = {}
 for j, nets in UNITS.items():
     middle = ROWS[j] + UNIT_L / 2
@@ -467,13 +474,15 @@ ring(ntap, LEAK_INNER - RING, LEAK_RING_BOTTOM, -LEAK_INNER + RING, LEAK_RING_TO
 rect("nwell", LEAK_INNER - RING - 0.4, LEAK_RING_BOTTOM - 0.4, -LEAK_INNER + RING + 0.4, LEAK_RING_TOP + 0.4)
 
 # range switches: p side left, n side its mirror, the two inverters between them
-switch_pmos = Mos("pmos", SWITCH_P_W, SWITCH_L, 2)
+switch_vy = Mos("pmos", SWITCH_VY_W, SWITCH_L, SWITCH_VY_FINGERS)
+switch_pmos = Mos("pmos", SWITCH_GC_W, SWITCH_L, 2)
 switch_nmos = Mos("nmos", SWITCH_N_W, SWITCH_L, 1)
 inv_range = (Mos("pmos", INV_RANGE_P_W, INV_L), Mos("nmos", INV_RANGE_N_W, INV_L))
 inv_settle = (Mos("pmos", INV_SETTLE_P_W, INV_L), Mos("nmos", INV_SETTLE_N_W, INV_L))
 SWITCH_TOP = LEAK_RING_BOTTOM - 0.4 - 3.0
-SWITCH_X0 = -3.5 - switch_pmos.width - 2 * switch_pmos.pitch
-SWITCH_HALF = 7.0
+SWITCH_X0 = -3.5 - switch_pmos.width - SWITCH_VY_FINGERS * switch_pmos.pitch
+VGC_K = SWITCH_VY_FINGERS
+SWITCH_HALF = 8.3
 TAP_TOP = SWITCH_TOP - 0.4
 PMOS_BASE = TAP_TOP - 0.6 - 2.7 - switch_pmos.finger
 NMOS_BASE = PMOS_BASE - 1.8 - switch_nmos.finger
@@ -488,27 +497,28 @@ below = shift(0, NMOS_BASE, flip_y=True)
 for flip in (False, True):
     half = shift(0, 0, flip_x=flip)
     side = -1 if flip else 1
-    for k in (0, 2):
-        place(switch_pmos.cell, half * shift(SWITCH_X0 + k * switch_pmos.pitch, PMOS_BASE))
-    for k in (1, 2):
+    place(switch_vy.cell, half * shift(SWITCH_X0, PMOS_BASE))
+    place(switch_pmos.cell, half * shift(SWITCH_X0 + VGC_K * switch_pmos.pitch, PMOS_BASE))
+    for k in (VGC_K - 1, VGC_K):
         place(switch_nmos.cell, half * shift(SWITCH_X0 + k * switch_pmos.pitch, NMOS_BASE))
 
-    # stripes bp, vy, bp, vgc, bp; the middle three drop to the nmos pair
-    stripes = [SWITCH_X0 + switch_pmos.stripe(k) for k in range(5)]
-    for k, net in enumerate(("bp", "vyp", "bp", "vgc", "bp")):
+    # stripes bp, vy, ..., vy, bp, vgc, bp; the vy, bp and vgc ones of the last three drop to the nmos pair
+    nets = ("bp", "vyp") * (SWITCH_VY_FINGERS // 2) + ("bp", "vgc", "bp")
+    stripes = [SWITCH_X0 + switch_pmos.stripe(k) for k in range(len(nets))]
+    for k, net in enumerate(nets):
         via1_on_stripe(half, stripes[k], PMOS_BASE + centre(SWITCH_TRACKS[net]))
-        if 1 <= k <= 3:
+        if VGC_K - 1 <= k <= VGC_K + 1:
             rect("m1", stripes[k] - 0.08, NMOS_BASE + switch_nmos.finger - 0.1, stripes[k] + 0.08, PMOS_BASE + 0.1, half)
-    for net, line in (("vyp", SIDE_LINES[0]), ("bp", SIDE_LINES[1])):
+    for net, line in (("vyp", SIDE_LINES[1]), ("bp", SIDE_LINES[0])):
         track = SWITCH_TRACKS[net]
         rect("m2", line[0], PMOS_BASE + track[0], stripes[-1] + 0.2, PMOS_BASE + track[1], half)
         stack(line[0], PMOS_BASE + track[0], line[1], PMOS_BASE + track[1], 2, 3, half)
 
     # gates: pmos pairs above, nmos singles below
-    for k, net in ((0, "range"), (2, "range_b")):
-        x = gate_contact(half, SWITCH_X0 + switch_pmos.poly(k)[0], SWITCH_X0 + switch_pmos.poly(k + 1)[1], ABOVE + 0.15)
+    for first, last, net in ((0, VGC_K - 1, "range"), (VGC_K, VGC_K + 1, "range_b")):
+        x = gate_contact(half, SWITCH_X0 + switch_pmos.poly(first)[0], SWITCH_X0 + switch_pmos.poly(last)[1], ABOVE + 0.15)
         via_to_track(side * x, ABOVE + 0.245, TOP_TRACKS[net])
-    for k, net in ((1, "range_b"), (2, "range")):
+    for k, net in ((VGC_K - 1, "range_b"), (VGC_K, "range")):
         left, right = SWITCH_X0 + switch_pmos.poly(k)[0], SWITCH_X0 + switch_pmos.poly(k)[1]
         x = gate_contact(half * below, left - 0.085, right + 0.085, 0.15)
         via_to_track(side * x, NMOS_BASE - 0.245, BOTTOM_TRACKS[net])
@@ -547,7 +557,7 @@ rect("nwell", -SWITCH_HALF - 0.4, PMOS_BASE - 0.6, SWITCH_HALF + 0.4, SWITCH_TOP
 
 # side lines down to the switches, vss lines from the switch ties up to the core ring
 for side in (1, -1):
-    for net, line, track in (("vyp", SIDE_LINES[0], "vyp"), ("bp", SIDE_LINES[1], "bp")):
+    for net, line, track in (("vyp", SIDE_LINES[1], "vyp"), ("bp", SIDE_LINES[0], "bp")):
         x1, x2 = sorted((side * line[0], side * line[1]))
         other = {"vyp": "vyn", "bp": "bn"}[net] if side < 0 else net
         rect("m3", x1, PMOS_BASE + SWITCH_TRACKS[track][0], x2, crossing[other])
@@ -560,8 +570,8 @@ for side in (1, -1):
     stack(ring_edge[0], CORE_BOTTOM, ring_edge[1], CORE_BOTTOM + RING, 1, 2)
 
 # port and probe labels
-label("vyp", "m3", centre(SIDE_LINES[0]), crossing["vyp"] - 2.0)
-label("vyn", "m3", -centre(SIDE_LINES[0]), crossing["vyn"] - 2.0)
+label("vyp", "m3", centre(SIDE_LINES[1]), crossing["vyp"] - 2.0)
+label("vyn", "m3", -centre(SIDE_LINES[1]), crossing["vyn"] - 2.0)
 label("vxp", "m2", CELL_EDGE + 0.3, centre(vx_tracks["vxp"]))
 label("vxn", "m2", -CELL_EDGE - 0.3, centre(vx_tracks["vxn"]))
 label("outp", "m3", centre(INNER_STRAP), quad_top + RING + 1.0)

@@ -1,0 +1,145 @@
+The drawn core against its schematic
+====================================
+
+The Gilbert core is drawn by ``layout/gilbert_core.py`` (``make layout``) and
+the sign-off run extracts it with Magic, capacitance only, so every locked row
+runs on the extracted core. The bias generator, the tail mirror, the loads and
+the CMFB are not drawn yet and run as schematics with the wire loads of the
+top level; this is why the sign-off table marks each row "on the schematic".
+
+Runs behind this note, all on the tree of the commit that adds it:
+
+- extracted: ``signoff run signoff/tubular_tap.toml`` (the sign-off run);
+- schematic: ``signoff sim signoff/tubular_tap.toml bw thd linearity noise
+  --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0``, and
+  ``signoff sim signoff/tubular_tap.toml offset --corner tt --schematic``
+  with the row's 50 samples.
+
+Extracted and schematic
+-----------------------
+
+Each cell gives schematic / extracted. Bandwidth is the low range's (the
+lower of the two at every corner), THD the high range's, dynamic range the
+lower of the two ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth, GHz
+     - THD high, dBc
+     - Weight linearity, %
+     - Dynamic range, dB
+   * - tt
+     - 1.453 / 1.250
+     - −46.3 / −48.5
+     - 0.391 / 0.394
+     - 45.67 / 44.53
+   * - ss_cold
+     - 1.355 / 1.166
+     - −41.3 / −44.0
+     - 0.851 / 0.849
+     - 48.62 / 47.70
+   * - ss_hot
+     - 1.240 / 1.062
+     - −35.9 / −38.5
+     - 0.191 / 0.180
+     - 42.98 / 41.83
+   * - ff_cold
+     - 1.667 / 1.437
+     - −48.1 / −49.9
+     - 0.724 / 0.736
+     - 47.40 / 46.38
+   * - ff_hot
+     - 1.491 / 1.276
+     - −51.6 / −53.5
+     - 0.037 / 0.039
+     - 42.00 / 40.66
+
+Weight offset at tt, mean ± 3σ of 50 samples: −1.68 to 1.82 % on the
+schematic, −2.03 to 2.12 % extracted (the specification allows ±3 %).
+
+Extraction costs 13 to 15 % of bandwidth and 0.9 to 1.3 dB of dynamic range,
+and it improves THD by 1.8 to 2.7 dB. Both follow from the gate's wiring:
+about 40 fF on each gate divides the data swing further (α falls), so the
+Vy pair swings less, which costs gain and with it dynamic range but bends
+less. The weight linearity does not move, as it is set by the quad.
+
+Largest parasitics
+------------------
+
+From the extracted core of the same run (``build/signoff/tubular_tap/netlists``,
+Magic, coupling capacitances between nets and to vss):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - Largest
+   * - outp, outn
+     - 17.0 fF each
+     - 4.2 fF between them
+   * - gp, gn
+     - 40.3 fF, 41.9 fF
+     - 17.2 fF to vss, then 10.4 fF between them
+   * - qp, qn
+     - 57.5 fF each
+     - 19.6 fF between them, then 13.4 fF to the tail
+   * - bp, bn
+     - 34.7 fF, 35.7 fF
+     - 13.4 fF to their own vy line, then 13.2 fF to vss
+   * - tail
+     - 38.5 fF
+     - 13.4 fF to qp
+
+A capacitance between the two halves of a differential pair counts twice
+for the differential signal.
+
+Failures on the first drawn core and their fixes
+------------------------------------------------
+
+The first sign-off run on the extracted core, made on the working tree after
+commit 1faf385 with the core's layout named in the configuration, failed
+three things that the schematic met.
+
+**Bandwidth.** The low range fell to 0.907 GHz at ss_hot and 0.963 GHz at
+ss_cold (at least 1 GHz; the schematic gave 1.11 GHz at ss_hot). Cause, found
+by copying that run's ``bw`` decks and removing the extracted capacitors of
+one group of nets at a time (ngspice run directly), at ss_hot in the low
+range: without any wiring 1.129 GHz; without the qp and qn wiring 0.986 GHz,
+of which the 35 fF between qp and qn alone gave 0.946 GHz; without the
+outputs' 17 fF, 0.954 GHz; without the gates', 0.930 GHz. The low range is
+further held by the range switch that ties the lower plate of C_b to vy: with
+vy at VDD − 0.3 V its PMOS has V_SG only about 0.3 V above |V_T| at the slow
+corners, and bp carried 37 fF of wiring. In the same copies, a vy-side switch
+twice as wide gave 0.985 GHz. Fix, judged with ``signoff sim`` ``bw`` on a
+copy of the tree at the five corners (extracted):
+
+- the vy-side switch PMOS is 24 um (three times the vgc side's 8 um), which
+  leaves the high range as it was;
+- the bleed PMOS is 60/0.25 um rather than 72/0.3 um, the same W/L, so the
+  OTA's output and the loop gain hold while the outputs lose about a sixth of
+  their capacitance; 48/0.2 um gave 2.4 % more bandwidth but left 20.9 dB of
+  loop gain at ff_hot, too close to the 20 dB row;
+- in the drawing, the Vy pair's drain tracks are narrower and 0.44 um apart
+  (qp to qn 35 → 20 fF), the tail, qp and qn straps are 1 um apart, the tail
+  buses between the Vy rows are metal 1 only, and the lines and crossings of
+  the capacitor array's lower plates are ordered so that each switched plate
+  has only its own vy line beside it (bp to vyn 5.2 → 0.3 fF).
+
+The low range now gives 1.062 GHz at ss_hot and 1.166 GHz at ss_cold.
+Two OTA changes meant to buy back loop gain for a shorter bleed PMOS were
+tried on the same copy and dropped: a 6/2 um input pair lowered the loop gain
+to 17.3 dB at ff_hot and the phase margin to 40° at ff_cold, and a smaller or
+larger OTA tail current left the loop gain within 0.9 dB of where it was.
+
+**Reset time constant.** The extra wiring on the gates raised τ to 0.359 us at
+ss_hot (0.1 to 0.3 us). The reset PMOS is 0.15/3.8 um rather than 0.15/5 um,
+which gives 0.112 us at ff_cold and 0.278 us at ss_hot.
+
+**Release bench.** ``release`` ran its five records of 2.1 us and did not finish
+within 30 minutes at ss_cold and ff_hot on the extracted core, so
+``release_gate_dc`` and ``release_thd_change`` had no value there. Settle is now
+released 1.2 us in, over four reset time constants at the slowest corner, and
+each record is 1.3 us long; the run finishes at every corner.

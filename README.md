@@ -4,76 +4,95 @@ tubular-tap is the tap-weight multiplier of the adaptive feed-forward equalizer 
 
 ```
  vdd ──┬──────────────┬─────────────────────────────────────────┐
-       │ load: R_L ‖ bleed PMOS per side                         │
+       │ load: R_L ‖ bleed PMOS 60/0.25 um per side              │
        │   outp ●─────────● outn ──► 100 fF per side             │
        │        │  cmfb: rppd sense ─► 5T OTA ─► vbleed          │
- vxp/vxn ─────► quad, 20/0.8 um ×4                               │
+ vxp/vxn ─────► quad, 20/1.2 um ×4                               │
        │        │ qp        qn │                                 │
- vyp/vyn ─► C_a, C_b ─► gp, gn ─► Vy pair, 20/0.13 um ×2         │
- range ──► transmission gates move C_b between Vy and VGC        │
- gp, gn ◄── leakage PMOS (well at vbg, gate at vlk) ◄── vbg      │
- gp, gn ◄── reset PMOS while settle = 1 ◄── vbg                  │
+ vyp/vyn ─► C_a, C_b (60 fF each) ─► gp, gn ─► Vy pair, 80/0.13 um ×2
+ range ──► switches move C_b between Vy (24 um PMOS) and VGC (8 um)
+ gp, gn ◄── six 0.15/12 um PMOS in triode (wells at vbg) ◄── vbg  │
+ gp, gn ◄── reset PMOS 0.15/3.8 um while settle = 1 ◄── vbg      │
        │        tail ◄── tail_mirror ◄── iref (50 uA)            │
-       │  bias_gen: vbg, vlk, vgc, vcmref                        │
+       │  bias_gen: vbg, vgc, vcmref                             │
  vss ──┴─────────────────────────────────────────────────────────┘
 ```
 
-## Results at the typical corner
+The Gilbert core is drawn (`layout/gilbert_core.py`, in common centroid), and every row below runs with it extracted; the bias generator, tail mirror, loads and CMFB are not drawn yet and run as schematics with the top level's wire loads.
 
-Every figure below comes from the schematic (no block is drawn yet), from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`) of commit 03d67e9, at tt (1.2 V, 27 °C). The other corners of the same run are summarised after the table.
+![The drawn Gilbert core](doc/gilbert_core.png)
 
-| Row | Limit | Figure at tt | Status at tt | View |
+## Results
+
+Every figure below comes from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`) of commit CI_COMMIT, over the five corners of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. View: the Gilbert core extracted from its layout, the other four blocks as schematics.
+
+| Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, tap error from k·x·y | at most 10 % | 1.64 % | met | schematic |
-| weight_linearity, low range | at most 1 % | 0.75 % | met | schematic |
-| thd_high | at most −34 dBc | −46.5 dBc | met | schematic |
-| thd_low_stretch (stretch) | at most −46 dBc | −46.4 dBc | met | schematic |
-| bandwidth, low / high range | at least 1 GHz | 1.54 / 1.61 GHz | met | schematic |
-| bandwidth_stretch (stretch) | at least 2 GHz | 1.54 GHz | missed | schematic |
-| lf_corner, each range | at most 1 MHz | 0.19 MHz | met | schematic |
-| weight_offset, 3σ of 50 samples | within ±3 % | −1.97 to 2.11 % | met | schematic |
-| dynamic_range, each range (estimate from .noise) | at least 40 dB | 45.2 dB | met | schematic |
-| supply_current | at most 2.0 mA | 1.68 mA | met | schematic |
-| cmfb_stability, phase margin | at least 45° | 69.8° | met | schematic |
-| startup | at most 10 us | 2.78 us | met | schematic |
-| model_thd | within ±2 dB | not built | open | |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | as locked | not built | open | |
+| weight_linearity, low range | at most 1 % | 0.849 % | ss_cold | met |
+| thd_high | at most −34 dBc | −38.5 dBc | ss_hot | met |
+| thd_low_stretch (stretch) | at most −46 dBc | −38.3 dBc | ss_hot | missed, gates nothing |
+| bandwidth, each range | at least 1 GHz | 1.062 GHz (low range) | ss_hot | met |
+| bandwidth_stretch (stretch) | at least 2 GHz | 1.062 GHz | ss_hot | missed, gates nothing |
+| lf_corner, each range | at most 1 MHz | 0.073 MHz | ff_cold | met |
+| weight_offset, mean ± 3σ of 50 samples | within ±3 % | −2.03 to 2.12 % | tt | met |
+| dynamic_range, each range (estimate from .noise) | at least 40 dB | 40.66 dB | ff_hot | met |
+| supply_current | at most 2.0 mA | 1.65 mA | tt | met |
+| function_tt, tap error from k·x·y | at most 10 % | 1.12 % | tt | met |
+| function | at most 10 % | 1.79 % | ss_hot | met |
+| cmfb_stability, phase margin | at least 45° | 58.6° | ff_cold | met |
+| startup | at most 10 us | 0.76 us | ss_hot | met |
+| model_thd | within ±2 dB | not built | | open |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | as locked | not built | | open |
 
-At the other four corners the same run meets every binding row above except weight_linearity, which is missed at ss_cold (1.62 %) and ff_cold (1.26 %). Of the stretch rows, which are printed and gate nothing, thd_low_stretch is missed at ss_cold (−43.6 dBc) and ss_hot (−42.9 dBc), and bandwidth_stretch at every corner (1.30 to 1.81 GHz). The tap error stays at or below 2.46 % (ss_hot), the bandwidth at or above 1.30 GHz (ss_hot), THD in the high range at or below −43.4 dBc (ss_hot) and the dynamic range at or above 42.2 dB (ff_hot). Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
+The project's own rows, from the design reviews (see the design review under `doc/`), come from the same run and view:
 
-The project's own rows, from the design reviews (see `doc/design_review.rst`), come from the same run:
-
-| Project row | Limit | Figure at tt | Other corners | View |
+| Project row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gate_offset, each gate from vbg | within ±10 mV | −0.06 mV | −0.17 mV at worst (ff_hot) | schematic |
-| gate_release, gates from vbg when settle falls | within ±2 mV | −0.02 mV | −0.07 mV at worst (ff_hot) | schematic |
-| release_gate_dc, release under full-scale data | within ±2 mV | −0.58 to 0.57 mV | −0.71 to 0.70 mV at worst (ss_cold) | schematic |
-| reset_time_constant | 0.1 to 0.3 us | 0.168 us | 0.109 (ff_cold) to 0.251 us (ss_hot) | schematic |
-| vlk_before_release | at most 2.3 us | 0.02 us | 0.07 us at worst (ss_hot) | schematic |
-| bleed_current, each side | at least 100 uA | 156 uA | missed at ss_hot (97.4 uA), pending | schematic |
-| cmfb_loop_gain | at least 20 dB | 24.9 dB | 22.0 dB at worst (ss_hot) | schematic |
-| core_headroom, V_DS − V_DSsat | at least 30 mV | 29.7 mV, missed | missed at ss_hot and ff_hot, pending | schematic |
-| thd_high_mismatch_ss_cold, 10 samples | at most −34 dBc | ss_cold only | −45.1 dBc in the worst sample | schematic |
+| gate_offset, each gate from vbg | within ±10 mV | −1.20 mV | ff_hot | met |
+| gate_release, gates from vbg when settle falls | within ±2 mV | −0.063 mV | ss_hot | met |
+| release_gate_dc, release under full-scale data | within ±2 mV | 0.91 mV | ff_cold | met |
+| release_thd_change, THD after release against an undisturbed run | within ±1 dB | 0.09 dB | ff_cold | met |
+| reset_time_constant | 0.1 to 0.3 us | 0.112 and 0.278 us | ff_cold, ss_hot | met |
+| vbg_before_release | at most 2.3 us | 0.010 us | ss_cold | met |
+| bleed_current, each side | at least 100 uA | 192 uA | ss_hot | met |
+| cmfb_loop_gain | at least 20 dB | 21.5 dB | ff_hot | met |
+| core_headroom, V_DS − V_DSsat sample by sample in operation | at least 30 mV | −73.5 mV (Vy pair) | ss_hot | missed, pending, out of reach after three attempts |
+| gate_cm_after_data, gates from vbg after 6 us of data | within ±10 mV | −2.21 mV | ff_hot | met |
+| tail_vds_after_data | at least 70 mV | 83.8 mV | ss_cold | met |
+| bleed_after_data | at least 100 uA | 192 uA | ss_hot | met |
+| thd_high_mismatch_ss_cold, 10 samples | at most −34 dBc | −43.4 dBc | ss_cold | met |
+| weight_linearity_mismatch_ss_cold, 10 samples | at most 1 % | 0.898 % | ss_cold | met |
+
+The core's own configuration, `signoff run signoff/gilbert_core.toml`, in the same CI run: DRC with zero errors, LVS matched, the core's bandwidth with ideal loads CORE_BW GHz at worst (CORE_BW_WHERE, at least 1 GHz), 4513 µm² (44 × 102.6 µm). The own rule script (`make rules`) finds no LU.b and no wide-metal spacing violation on the drawn core. Two planted faults are caught: the range inverter driving the wrong switch gates (in the schematic and the drawing) fails dynamic_range, and two crossed quad drains in the drawing fail LVS.
+
+At the core_headroom row the Vy pair works partly in triode at ss_hot; THD, linearity and dynamic range hold there. The three attempts and their analysis are in the note on core headroom. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
+
+Outside CI (see the notes on crossings and on mismatch under `doc/`): `make crossings` runs nine benches at six crossings of process, supply, temperature and passives, and `make mismatch` runs weight offset with 200 samples at tt and weight linearity and THD with 30 samples at ss_cold.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the Gilbert core with KLayout (`$PYTHON_EXE layout/gilbert_core.py`) into `build/gds/gilbert_core.gds` |
+| `make rules` | the project's own check of the drawn core for LU.b and wide-metal spacing (`layout/rules.py`) |
 | `make tap` | runs the whole circuit at the typical corner and prints its figures |
-| `make test` | runs the extractor tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the extractor and rule-script tests, draws the core, runs the rule script, then `signoff run` on each configuration in `signoff/` (the whole circuit and the core alone), then prints `signoff/pending` |
+| `make crossings` | outside CI: nine benches at six crossings, from `signoff/crossings/crossings.toml` |
+| `make mismatch` | outside CI: weight offset with 200 samples at tt, weight linearity and THD with 30 samples at ss_cold |
+| `make quad` | outside CI: the quad's steering decomposition at nine weights, on the schematic |
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` installs make, rsync and the Python packages and calls `make test`. `layout/plot_core.py` writes the PNG of the drawn core from the built GDS.
 
 ## Tools
 
-The project needs the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice 45, Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification over the corners. Only a run whose last line reads SIGNOFF PASS is signed off, and a run that ends SIGNOFF OPEN still has the items of `signoff/pending` to close.
+The project needs the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice 45, Magic and Netgen (which `signoff` runs for extraction and LVS), KLayout's Python module (`$PYTHON_EXE`), Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification over the corners. Only a run whose last line reads SIGNOFF PASS is signed off, and a run that ends SIGNOFF OPEN still has the items of `signoff/pending` to close.
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
-| Gilbert core | `design/gilbert_core.spice` | vyp vyn vxp vxn outp outn tail vgc vbg vlk range settle vdd vss |
-| VGC and gate-bias generator | `design/bias_gen.spice` | vdd vss ibias icm vbg vlk vgc vcmref |
+| Gilbert core | `design/gilbert_core.spice`, drawn by `layout/gilbert_core.py` | vyp vyn vxp vxn outp outn tail vgc vbg range settle vdd vss |
+| VGC and gate-bias generator | `design/bias_gen.spice` | vdd vss ibias icm vbg vgc vcmref |
 | Tail mirror | `design/tail_mirror.spice` | iref tail iota ibias icm vss |
 | Loads with bleed | `design/load.spice` | vdd outp outn vbleed |
 | Common-mode feedback | `design/cmfb.spice` | vdd vss outp outn vcmref vbleed iota |
@@ -83,8 +102,8 @@ The project needs the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice 45, Python 3 w
 |---|---|
 | vyp, vyn | common mode VDD − 0.30 V, full scale 250 mV pk diff (range = 0) or 500 mV pk diff (range = 1) |
 | vxp, vxn | common mode VDD − 0.10 V, full scale ±150 mV diff |
-| outp, outn | common mode VDD − 0.32 V from vcmref, 100 fF per side |
+| outp, outn | common mode 0.24 to 0.29 V below VDD over the corners (0.27 V at tt), set by vcmref, 100 fF per side |
 | range, settle | CMOS levels, edges of 50 ps or more. `settle` = 1 resets the gates to vbg and must be held at least 2 us |
 | iref | 50 uA sunk into the tail mirror's diode |
 
-The benches under `benches/` are plain ngspice decks, one for each bench of the specification, and the waveform extractors under `measure/` are run by them as post scripts. The block benches under `benches/blocks/` were used while sizing each block, with ideal stand-ins for its neighbours, and are not part of the sign-off run. The design review table is in `doc/design_review.rst`, and each design failure met so far has a note under `doc/`.
+The benches under `benches/` are plain ngspice decks, one for each bench of the specification, and the waveform extractors under `measure/` are run by them as post scripts. The block benches under `benches/blocks/` were used while sizing each block, with ideal stand-ins for its neighbours, and are not part of the sign-off run. The design review and a note on each design failure met so far are under `doc/`: the design review, leakage element, weight linearity, tail mirror ratio, data left on the gates at release, core headroom, crossings, mismatch beyond the sign-off samples, and the drawn core against its schematic.
