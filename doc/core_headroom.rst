@@ -20,7 +20,7 @@ and the quad holds 37 mV at ff_hot and 53 mV at ss_hot (``operate`` on a copy
 of the tree, schematic). The extra bleed current needs a wider bleed PMOS
 (72/0.3 um) to keep the OTA's output high enough for the loop gain, which then
 stays at 22 dB or more at the five corners. Since the core was drawn, the
-bleed PMOS is 60/0.25 um, of the same W/L, for the output's capacitance (see
+bleed PMOS is 66/0.25 um, for the output's capacitance (see
 the note on the drawn core).
 
 Vy pair
@@ -61,8 +61,8 @@ THD in the high range of −35.7 dBc against the specification's −34 dBc, and
 the weight linearity (0.09 %) and dynamic range (43.3 dB) hold there. The
 row stands in the pending list with its best figures.
 
-With the core drawn and extracted (the sign-off run of the commit that adds
-the note on the drawn core), the row gives −73.5 mV at ss_hot and 23.0 mV at
+With the core drawn and extracted (the sign-off run on the circuit of commit
+40c59a5), the row gives −73.5 mV at ss_hot and 23.0 mV at
 ss_cold, both the Vy pair's, and 42.1 mV at ff_hot, 88.0 mV at tt and
 108.6 mV at ff_cold. The gates' wiring lowers the gate swing, so THD in the
 high range is −38.5 dBc at ss_hot there, and the weight linearity (0.18 %) and

@@ -7,9 +7,9 @@ fix, and the run that covers it with its result at the typical corner. Rows
 that need the other corners name them, and the corner part stands in the
 pending list until those runs are closed.
 
-All results at tt are from the sign-off run of the commit that adds the note
-on the drawn core, with the Gilbert core extracted from its layout and the
-other blocks as schematics, as in the run named in the README.
+All results at tt are from the sign-off run on the circuit of commit 40c59a5,
+with the Gilbert core extracted from its layout and the other blocks as
+schematics, as in the run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ Cases from the review of the first circuit
      - High
      - I_cm cut by a tenth, so d falls from about 0.30 to 0.27 V, and the
        bleed PMOS widened to 72 um to carry the extra current at the same V_SG
-       (60/0.25 um, of the same W/L, since the core was drawn).
+       (66/0.25 um since the core was drawn).
        The tracking VCMREF of the review was not needed for the quad.
      - Row ``core_headroom`` taken by ``operate``, which prints the quad's and
        the Vy pair's least margin apart. ``cmfb`` prints d as

@@ -7,7 +7,8 @@ runs on the extracted core. The bias generator, the tail mirror, the loads and
 the CMFB are not drawn yet and run as schematics with the wire loads of the
 top level; this is why the sign-off table marks each row "on the schematic".
 
-Runs behind this note, all on the tree of the commit that adds it:
+Runs behind this note, all on the circuit, benches and drawing of commit
+40c59a5:
 
 - extracted: ``signoff run signoff/tubular_tap.toml`` (the sign-off run);
 - schematic: ``signoff sim signoff/tubular_tap.toml bw thd linearity noise
@@ -118,10 +119,12 @@ copy of the tree at the five corners (extracted):
 
 - the vy-side switch PMOS is 24 um (three times the vgc side's 8 um), which
   leaves the high range as it was;
-- the bleed PMOS is 60/0.25 um rather than 72/0.3 um, the same W/L, so the
-  OTA's output and the loop gain hold while the outputs lose about a sixth of
-  their capacitance; 48/0.2 um gave 2.4 % more bandwidth but left 20.9 dB of
-  loop gain at ff_hot, too close to the 20 dB row;
+- the bleed PMOS is 66/0.25 um rather than 72/0.3 um: the shorter channel
+  loads the outputs less, and the W/L of 264 (240 before) keeps the OTA's
+  output high and the loop gain at 21.0 dB at ff 1.08 V 105 °C with
+  best-case passives. 60/0.25 um gave 1.0 % more bandwidth at ss_hot but
+  19.9 dB of loop gain at that crossing (see the note on crossings), and
+  48/0.2 um 2.4 % more bandwidth with 20.9 dB at ff_hot;
 - in the drawing, the Vy pair's drain tracks are narrower and 0.44 um apart
   (qp to qn 35 → 20 fF), the tail, qp and qn straps are 1 um apart, the tail
   buses between the Vy rows are metal 1 only, and the lines and crossings of

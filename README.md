@@ -4,7 +4,7 @@ tubular-tap is the tap-weight multiplier of the adaptive feed-forward equalizer 
 
 ```
  vdd ──┬──────────────┬─────────────────────────────────────────┐
-       │ load: R_L ‖ bleed PMOS 60/0.25 um per side              │
+       │ load: R_L ‖ bleed PMOS 66/0.25 um per side              │
        │   outp ●─────────● outn ──► 100 fF per side             │
        │        │  cmfb: rppd sense ─► 5T OTA ─► vbleed          │
  vxp/vxn ─────► quad, 20/1.2 um ×4                               │
