@@ -61,13 +61,11 @@ THD in the high range of −35.7 dBc against the specification's −34 dBc, and
 the weight linearity (0.09 %) and dynamic range (43.3 dB) hold there. The
 row stands in the pending list with its best figures.
 
-With the core drawn and extracted (the sign-off run on the circuit of commit
-40c59a5), the row gives −73.5 mV at ss_hot and 23.0 mV at
-ss_cold, both the Vy pair's, and 42.1 mV at ff_hot, 88.0 mV at tt and
-108.6 mV at ff_cold. The gates' wiring lowers the gate swing, so THD in the
+With the core drawn and extracted (the clean-clone CI run of commit
+a751ad3), the row gives −73.4 mV at ss_hot and 23.0 mV at ss_cold, both the
+Vy pair's, and 42.9 mV at ff_hot, 88.7 mV at tt and 109.1 mV at ff_cold. The gates' wiring lowers the gate swing, so THD in the
 high range is −38.5 dBc at ss_hot there, and the weight linearity (0.18 %) and
-dynamic range (41.8 dB) still hold. The row carries these three attempts as
-its records of being out of reach.
+dynamic range (41.8 dB) still hold.
 
 Dynamic range
 -------------

@@ -7,9 +7,9 @@ fix, and the run that covers it with its result at the typical corner. Rows
 that need the other corners name them, and the corner part stands in the
 pending list until those runs are closed.
 
-All results at tt are from the sign-off run on the circuit of commit 40c59a5,
-with the Gilbert core extracted from its layout and the other blocks as
-schematics, as in the run named in the README.
+All results at tt are from the sign-off run of the clean-clone CI run of
+commit a751ad3, with the Gilbert core extracted from its layout and the other
+blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,7 @@ schematics, as in the run named in the README.
        left at release). The same bench writes the output over the 80 ns
        after each release and over the same span of a run released 1.2 us
        earlier, and project row ``release_thd_change`` (within 1 dB) compares
-       their THD: 0.002 to 0.049 dB at tt.
+       their THD: 0.002 to 0.047 dB at tt.
    * - 4
      - With a fixed 0.375 V drop across R_L, the bleed current turns negative
        at ff_cold and the loop loses its gain.
@@ -67,7 +67,7 @@ schematics, as in the run named in the README.
        every corner.
      - ``cmfb`` prints ``bleed_ua`` per side and vbleed's distance from both
        rails. Rows ``bleed_current`` (at least 100 uA), ``cmfb_loop_gain`` (at
-       least 20 dB) and ``cmfb_stability`` hold at tt: 249 uA, 24.1 dB,
+       least 20 dB) and ``cmfb_stability`` hold at tt: 250 uA, 25.2 dB,
        63.8°.
    * - 5
      - The low-frequency sweep began at 1 kHz while the corner could fall to
@@ -102,7 +102,7 @@ schematics, as in the run named in the README.
      - The first cut showed the quad's output conductance as the larger
        cause. The quad moved to strong inversion with a long channel (see the
        note on weight linearity).
-     - ``linearity`` gives 0.39 % at tt. The sweep over quad sizes is
+     - ``linearity`` gives 0.40 % at tt. The sweep over quad sizes is
        recorded in the note.
    * - 9
      - At W·L = 7 um² per quad device the 3σ weight offset is 4.7 mV.

@@ -7,10 +7,10 @@ runs on the extracted core. The bias generator, the tail mirror, the loads and
 the CMFB are not drawn yet and run as schematics with the wire loads of the
 top level; this is why the sign-off table marks each row "on the schematic".
 
-Runs behind this note, all on the circuit, benches and drawing of commit
-40c59a5:
+Runs behind this note, on the circuit, benches and drawing of commit a751ad3:
 
-- extracted: ``signoff run signoff/tubular_tap.toml`` (the sign-off run);
+- extracted: ``signoff run signoff/tubular_tap.toml`` in the clean-clone CI
+  run of that commit;
 - schematic: ``signoff sim signoff/tubular_tap.toml bw thd linearity noise
   --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0``, and
   ``signoff sim signoff/tubular_tap.toml offset --corner tt --schematic``
@@ -32,35 +32,35 @@ lower of the two ranges.
      - Weight linearity, %
      - Dynamic range, dB
    * - tt
-     - 1.453 / 1.250
-     - −46.3 / −48.5
-     - 0.391 / 0.394
-     - 45.67 / 44.53
+     - 1.435 / 1.236
+     - −46.2 / −48.4
+     - 0.393 / 0.396
+     - 45.65 / 44.51
    * - ss_cold
-     - 1.355 / 1.166
-     - −41.3 / −44.0
-     - 0.851 / 0.849
-     - 48.62 / 47.70
+     - 1.338 / 1.154
+     - −41.2 / −44.0
+     - 0.852 / 0.850
+     - 48.60 / 47.67
    * - ss_hot
-     - 1.240 / 1.062
+     - 1.224 / 1.052
      - −35.9 / −38.5
-     - 0.191 / 0.180
-     - 42.98 / 41.83
+     - 0.193 / 0.182
+     - 42.95 / 41.81
    * - ff_cold
-     - 1.667 / 1.437
-     - −48.1 / −49.9
-     - 0.724 / 0.736
-     - 47.40 / 46.38
+     - 1.645 / 1.422
+     - −48.0 / −49.8
+     - 0.726 / 0.737
+     - 47.38 / 46.35
    * - ff_hot
-     - 1.491 / 1.276
-     - −51.6 / −53.5
-     - 0.037 / 0.039
-     - 42.00 / 40.66
+     - 1.473 / 1.264
+     - −51.4 / −53.4
+     - 0.039 / 0.042
+     - 41.96 / 40.63
 
 Weight offset at tt, mean ± 3σ of 50 samples: −1.68 to 1.82 % on the
 schematic, −2.03 to 2.12 % extracted (the specification allows ±3 %).
 
-Extraction costs 13 to 15 % of bandwidth and 0.9 to 1.3 dB of dynamic range,
+Extraction costs 13.6 to 14.2 % of bandwidth and 0.9 to 1.3 dB of dynamic range,
 and it improves THD by 1.8 to 2.7 dB. Both follow from the gate's wiring:
 about 40 fF on each gate divides the data swing further (α falls), so the
 Vy pair swings less, which costs gain and with it dynamic range but bends
@@ -69,8 +69,9 @@ less. The weight linearity does not move, as it is set by the quad.
 Largest parasitics
 ------------------
 
-From the extracted core of the same run (``build/signoff/tubular_tap/netlists``,
-Magic, coupling capacitances between nets and to vss):
+From the extracted core of the same run (the netlist that ``signoff`` writes
+under ``build/signoff/tubular_tap/netlists``; Magic, coupling capacitances
+between nets and to vss):
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +132,7 @@ copy of the tree at the five corners (extracted):
   the capacitor array's lower plates are ordered so that each switched plate
   has only its own vy line beside it (bp to vyn 5.2 → 0.3 fF).
 
-The low range now gives 1.062 GHz at ss_hot and 1.166 GHz at ss_cold.
+The low range now gives 1.052 GHz at ss_hot and 1.154 GHz at ss_cold.
 Two OTA changes meant to buy back loop gain for a shorter bleed PMOS were
 tried on the same copy and dropped: a 6/2 um input pair lowered the loop gain
 to 17.3 dB at ff_hot and the phase margin to 40° at ff_cold, and a smaller or

@@ -36,3 +36,10 @@ offset, so 50 samples put the 3σ bound about 0.2 % wider than 200 do. The
 weight linearity at ss_cold moves by at most 0.06 % under mismatch; its
 margin to the specification comes from the quad's steering at the cold
 corner (see the note on weight linearity), not from matching.
+
+The bleed PMOS has since changed from 60/0.25 to 66/0.25 um, and the longer
+runs were not made again. The sign-off rows of the clean-clone CI run of
+commit a751ad3, with 10 samples at ss_cold, give −44.2 to −43.4 dBc in the
+high range and 0.852 to 0.898 % of weight linearity; the sign-off run on the
+circuit of commit 40c59a5 gave −44.3 to −43.4 dBc and 0.852 to 0.898 % for
+the same 10 samples.

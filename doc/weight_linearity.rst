@@ -100,9 +100,9 @@ PMOS. Its deviation is 0.34 % at tt, 0.86 % at ss_cold, 0.09 % at ss_hot,
 specification at every corner but misses the 0.8 % aim at ss_cold, so
 extraction has 0.14 % of room there.
 
-With the core drawn and extracted, the sign-off run on the circuit of commit
-40c59a5 gives 0.394 % at tt, 0.849 % at ss_cold, 0.180 % at
-ss_hot, 0.736 % at ff_cold and 0.039 % at ff_hot: against the schematic of
+With the core drawn and extracted, the clean-clone CI run of commit a751ad3
+gives 0.396 % at tt, 0.850 % at ss_cold, 0.182 % at ss_hot, 0.737 % at
+ff_cold and 0.042 % at ff_hot: against the schematic of
 the same circuit, extraction moves it by 0.012 % at most (see the note on the
 drawn core). Under mismatch at ss_cold the worst of the row's 10 samples
 is 0.898 % (see the note on mismatch for 30 samples).

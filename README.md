@@ -24,22 +24,22 @@ The Gilbert core is drawn (`layout/gilbert_core.py`, in common centroid), and ev
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`) of commit CI_COMMIT, over the five corners of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. View: the Gilbert core extracted from its layout, the other four blocks as schematics.
+Every figure below comes from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`) of commit a751ad3, over the five corners of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. View: the Gilbert core extracted from its layout, the other four blocks as schematics.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| weight_linearity, low range | at most 1 % | 0.849 % | ss_cold | met |
+| weight_linearity, low range | at most 1 % | 0.850 % | ss_cold | met |
 | thd_high | at most −34 dBc | −38.5 dBc | ss_hot | met |
 | thd_low_stretch (stretch) | at most −46 dBc | −38.3 dBc | ss_hot | missed, gates nothing |
-| bandwidth, each range | at least 1 GHz | 1.062 GHz (low range) | ss_hot | met |
-| bandwidth_stretch (stretch) | at least 2 GHz | 1.062 GHz | ss_hot | missed, gates nothing |
+| bandwidth, each range | at least 1 GHz | 1.052 GHz (low range) | ss_hot | met |
+| bandwidth_stretch (stretch) | at least 2 GHz | 1.052 GHz | ss_hot | missed, gates nothing |
 | lf_corner, each range | at most 1 MHz | 0.073 MHz | ff_cold | met |
 | weight_offset, mean ± 3σ of 50 samples | within ±3 % | −2.03 to 2.12 % | tt | met |
-| dynamic_range, each range (estimate from .noise) | at least 40 dB | 40.66 dB | ff_hot | met |
+| dynamic_range, each range (estimate from .noise) | at least 40 dB | 40.63 dB | ff_hot | met |
 | supply_current | at most 2.0 mA | 1.65 mA | tt | met |
 | function_tt, tap error from k·x·y | at most 10 % | 1.12 % | tt | met |
 | function | at most 10 % | 1.79 % | ss_hot | met |
-| cmfb_stability, phase margin | at least 45° | 58.6° | ff_cold | met |
+| cmfb_stability, phase margin | at least 45° | 58.9° | ss_cold | met |
 | startup | at most 10 us | 0.76 us | ss_hot | met |
 | model_thd | within ±2 dB | not built | | open |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | as locked | not built | | open |
@@ -54,16 +54,17 @@ The project's own rows, from the design reviews (see the design review under `do
 | release_thd_change, THD after release against an undisturbed run | within ±1 dB | 0.09 dB | ff_cold | met |
 | reset_time_constant | 0.1 to 0.3 us | 0.112 and 0.278 us | ff_cold, ss_hot | met |
 | vbg_before_release | at most 2.3 us | 0.010 us | ss_cold | met |
-| bleed_current, each side | at least 100 uA | 192 uA | ss_hot | met |
-| cmfb_loop_gain | at least 20 dB | 21.5 dB | ff_hot | met |
-| core_headroom, V_DS − V_DSsat sample by sample in operation | at least 30 mV | −73.5 mV (Vy pair) | ss_hot | missed, pending, out of reach after three attempts |
+| bleed_current, each side | at least 100 uA | 193 uA | ss_hot | met |
+| cmfb_loop_gain | at least 20 dB | 22.5 dB | ff_hot | met |
+| cmfb_loop_gain_ff_low_vdd, ff 105 °C bcs at 1.08 V | at least 20 dB | 21.0 dB | ff_hot at 1.08 V | met |
+| core_headroom, V_DS − V_DSsat sample by sample in operation | at least 30 mV | −73.4 mV (Vy pair) | ss_hot | missed, pending; three attempts recorded |
 | gate_cm_after_data, gates from vbg after 6 us of data | within ±10 mV | −2.21 mV | ff_hot | met |
 | tail_vds_after_data | at least 70 mV | 83.8 mV | ss_cold | met |
-| bleed_after_data | at least 100 uA | 192 uA | ss_hot | met |
+| bleed_after_data | at least 100 uA | 193 uA | ss_hot | met |
 | thd_high_mismatch_ss_cold, 10 samples | at most −34 dBc | −43.4 dBc | ss_cold | met |
 | weight_linearity_mismatch_ss_cold, 10 samples | at most 1 % | 0.898 % | ss_cold | met |
 
-The core's own configuration, `signoff run signoff/gilbert_core.toml`, in the same CI run: DRC with zero errors, LVS matched, the core's bandwidth with ideal loads CORE_BW GHz at worst (CORE_BW_WHERE, at least 1 GHz), 4513 µm² (44 × 102.6 µm). The own rule script (`make rules`) finds no LU.b and no wide-metal spacing violation on the drawn core. Two planted faults are caught: the range inverter driving the wrong switch gates (in the schematic and the drawing) fails dynamic_range, and two crossed quad drains in the drawing fail LVS.
+The core's own configuration, `signoff run signoff/gilbert_core.toml`, in the same CI run: DRC with zero errors, LVS matched, the core's bandwidth with ideal loads 1.41 GHz at worst (ff_hot, at least 1 GHz), 4513 µm² (44 × 102.6 µm). The own rule script (`make rules`) finds no LU.b and no wide-metal spacing violation on the drawn core. Two planted faults are caught: the range inverter driving the wrong switch gates (in the schematic and the drawing) fails dynamic_range, and two crossed quad drains in the drawing fail LVS.
 
 At the core_headroom row the Vy pair works partly in triode at ss_hot; THD, linearity and dynamic range hold there. The three attempts and their analysis are in the note on core headroom. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
 
