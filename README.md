@@ -24,7 +24,7 @@ The Gilbert core is drawn (`layout/gilbert_core.py`, in common centroid), and ev
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`) of commit a751ad3, over the five corners of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. View: the Gilbert core extracted from its layout, the other four blocks as schematics.
+Every figure below comes from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`) of commit a5e3c1b, whose figures equal, value for value, those of the clean-clone CI run of a751ad3 that the design notes name, over the five corners of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. View: the Gilbert core extracted from its layout, the other four blocks as schematics.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -66,9 +66,9 @@ The project's own rows, from the design reviews (see the design review under `do
 
 The core's own configuration, `signoff run signoff/gilbert_core.toml`, in the same CI run: DRC with zero errors, LVS matched, the core's bandwidth with ideal loads 1.41 GHz at worst (ff_hot, at least 1 GHz), 4513 µm² (44 × 102.6 µm). The own rule script (`make rules`) finds no LU.b and no wide-metal spacing violation on the drawn core. Two planted faults are caught: the range inverter driving the wrong switch gates (in the schematic and the drawing) fails dynamic_range, and two crossed quad drains in the drawing fail LVS.
 
-At the core_headroom row the Vy pair works partly in triode at ss_hot; THD, linearity and dynamic range hold there. The three attempts and their analysis are in the note on core headroom. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
+That run of the whole circuit ends SIGNOFF OPEN: everything that fails stands in `signoff/pending`, and it is not signed off; the core's own run ends SIGNOFF PASS. At the core_headroom row the Vy pair works partly in triode at ss_hot; THD, linearity and dynamic range hold there. The three attempts and their analysis are in the note on core headroom. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
 
-Outside CI (see the notes on crossings and on mismatch under `doc/`): `make crossings` runs nine benches at six crossings of process, supply, temperature and passives, and `make mismatch` runs weight offset with 200 samples at tt and weight linearity and THD with 30 samples at ss_cold.
+Outside CI (see the notes on crossings and on mismatch under `doc/`): `make crossings` runs nine benches at six crossings of process, supply, temperature and passives, and `make mismatch` runs weight offset with 200 samples at tt and weight linearity and THD with 30 samples at ss_cold. On the circuit of a751ad3 every binding row holds at the six crossings (loop gain 20.99 dB at ff 1.08 V 105 °C bcs the least). The longer mismatch run, made on the circuit of 40c59a5 before the bleed PMOS grew from 60 to 66 um, gave a weight offset of −1.95 to 1.88 % (mean ± 3σ of 200 samples), at most 0.906 % of weight linearity and at most −43.4 dBc of THD in the high range in 30 samples at ss_cold.
 
 ## Commands
 
