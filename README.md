@@ -24,7 +24,7 @@ The Gilbert core is drawn (`layout/gilbert_core.py`, in common centroid), and ev
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`) of commit a5e3c1b, whose figures equal, value for value, those of the clean-clone CI run of a751ad3 that the design notes name, over the five corners of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. View: the Gilbert core extracted from its layout, the other four blocks as schematics.
+Every figure below comes from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`, with ../shared beside the clone, so the lock check ran and passed) of commit 0964268, whose figures equal, value for value, those of the clean-clone CI run of a751ad3 that the design notes name, over the five corners of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. View: the Gilbert core extracted from its layout, the other four blocks as schematics.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
