@@ -1,13 +1,15 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/gilbert_core.gds
+SEQUENCER := build/rtl/tap_ctrl.vvp
 # ngspice runs at once in the targets outside CI
 JOBS ?= 6
 
-.PHONY: test extractors layout rules signoff pending tap lock crossings mismatch quad
+.PHONY: test extractors layout rtl rules signoff pending tap logic flow records model model-records plots lock crossings mismatch quad
 
-test: extractors layout rules signoff pending
+test: extractors layout rtl rules signoff pending
 
 extractors:
 	$(PYTHON) -m pytest -q tests
@@ -17,10 +19,17 @@ layout: $(GDS)
 $(GDS): layout/gilbert_core.py
 	$(KLAYOUT_PYTHON) layout/gilbert_core.py
 
+# tap_ctrl for the d_cosim instance of the whole-circuit bench
+rtl: $(SEQUENCER)
+
+$(SEQUENCER): rtl/tap_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/tap_ctrl.sv
+
 rules: $(GDS)
 	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
 
-signoff: $(GDS)
+signoff: $(GDS) $(SEQUENCER)
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 pending:
@@ -29,6 +38,38 @@ pending:
 
 tap:
 	signoff sim signoff/tubular_tap.toml tap --corner tt
+
+logic:
+	signoff sim signoff/tubular_tap.toml logic --corner tt --samples 0 --out build/logic
+
+flow:
+	$(PYTHON) flow/run.py
+
+# transistor thd at four data amplitudes in each range, outside CI, for the datasheet
+records:
+	signoff sim signoff/records/records.toml thd_amplitude --corner tt --samples 0 --out build/records/thd_amplitude
+
+# the model bench at the five corners, outside CI
+model:
+	@mkdir -p build
+	set -o pipefail; signoff sim signoff/tubular_tap.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j $(JOBS) --out build/model_dev 2>&1 | tee build/model_dev.log
+
+# the model's long records from the run of make model, outside CI
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+model-records:
+	@set -e; for corner in $(MODEL_CORNERS); do \
+	  echo "== model records at $$corner"; \
+	  $(PYTHON) -m model.records all --log build/model_dev/spec/model/$$corner/command.log --out build/model_records/$$corner; \
+	done
+
+# the datasheet's plots and tables from a recorded sign-off run and make records
+RUN ?= build/signoff/tubular_tap/spec
+RUN_NAME ?= the sign-off run in $(RUN)
+
+plots:
+	$(PYTHON) doc/plots.py --run $(RUN)
+	$(PYTHON) doc/characteristics.py --run $(RUN) --name "$(RUN_NAME)"
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -17,7 +17,7 @@ def phasor(time, signal, f0, start, periods):
     return a - 1j * b
 
 
-def measure(time, vx, vy, out, f0, skip):
+def weight_gains(time, vx, vy, out, f0, skip):
     period = 1 / f0
     levels, gains = [], []
     for window in steady_windows(time, vx, skip):
@@ -43,8 +43,11 @@ def measure(time, vx, vy, out, f0, skip):
     direction = largest / abs(largest)
     if direction.real < 0:
         direction = -direction
-    signed = np.real(gains * np.conj(direction))
+    return levels, np.real(gains * np.conj(direction))
 
+
+def measure(time, vx, vy, out, f0, skip):
+    levels, signed = weight_gains(time, vx, vy, out, f0, skip)
     slope, offset = np.polyfit(levels, signed, 1)
     line = offset + slope * levels
     full_scale = max(abs(offset + slope * levels.min()), abs(offset + slope * levels.max()))

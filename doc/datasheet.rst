@@ -1,0 +1,199 @@
+tubular-tap datasheet
+=====================
+
+tubular-tap is the tap-weight multiplier of an adaptive feed-forward equalizer for a 2.5 Gb/s optical receiver, on IHP SG13G2 with sg13_lv MOS only. It forms the product k·x·y of the received data Vy and a slowly adapted weight Vx, and delivers it as a differential voltage across resistive loads. The data enters through capacitively coupled quasi-floating gates, and a range pin selects a data full scale of 250 mV or 500 mV peak differential at the same gate swing. A small sequencer, tap_ctrl, drives the range and settle pins at power-up and on each range change.
+
+The figures below come from the sign-off run named in the section on electrical characteristics. The Gilbert core is drawn and every figure of the data path is taken with it extracted. The bias generator, tail mirror, loads and common-mode loop run as schematics with estimated wire loads.
+
+Block diagram
+-------------
+
+::
+
+   vdd ──┬───────────────────────────────────────────────────────────┐
+         │ load: R_L ‖ bleed PMOS per side                           │
+         │    outp ●───────────● outn ──► 100 fF per side            │
+         │         │ cmfb: rppd sense ─► 5T OTA ─► vbleed            │
+   vxp, vxn ─────► quad, gates on the weight                         │
+         │         │ qp       qn │                                   │
+   vyp, vyn ─► C_a, C_b ─► gp, gn ─► Vy pair                         │
+   range ──► switches move C_b between Vy and VGC                    │
+   gp, gn ◄── PMOS pseudo-resistors, wells at vbg ◄── vbg            │
+   gp, gn ◄── reset PMOS while settle = 1 ◄── vbg                    │
+         │         tail ◄── tail_mirror ◄── iref                     │
+         │  bias_gen: vbg, vgc, vcmref                               │
+   vss ──┴───────────────────────────────────────────────────────────┘
+
+   clk, rst_n, range_req ─► tap_ctrl ─► range, settle (to the tap), hold (to the correlator)
+
+Each data-pair gate sums Vy through C_a, either Vy or VGC through C_b, and finds its DC level at vbg through a pseudo-resistor of six minimum-width PMOS in series. In the low range C_b is on Vy, and in the high range it is on VGC, so the gate sees half of the data and the full scale doubles. The reset PMOS joins each gate to vbg while settle is high, with a time constant of 0.1 to 0.3 µs, so that the gates store the mean of the data rather than its value at the instant of release.
+
+.. image:: gilbert_core.png
+   :alt: the drawn Gilbert core
+
+The drawn core measures 44 × 102.6 µm (4513 µm²). The Vy pair is interdigitated with dummies, the quad is in common centroid with dummies, and the six input capacitors form one common-centroid array of unit MIM capacitors inside a dummy ring.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - vyp, vyn
+     - input
+     - data, common mode VDD − 0.30 V, full scale 250 mV pk diff (range = 0) or 500 mV pk diff (range = 1), DC-balanced
+   * - vxp, vxn
+     - input
+     - weight, common mode VDD − 0.10 V, full scale ±150 mV differential, slow DC
+   * - outp, outn
+     - output
+     - common mode 0.24 to 0.29 V below VDD, set by vcmref, for 100 fF per side
+   * - range
+     - input
+     - CMOS, 1 selects the high range
+   * - settle
+     - input
+     - CMOS, 1 resets the gates to vbg, held at least 2 µs
+   * - iref
+     - input
+     - 50 µA sunk into the tail mirror's diode
+   * - clk
+     - input (tap_ctrl)
+     - 156.25 MHz control clock, a sixteenth of the line rate
+   * - rst_n
+     - input (tap_ctrl)
+     - asynchronous reset, active low, released when the supply is up
+   * - range_req
+     - input (tap_ctrl)
+     - requested range, any clock domain
+   * - hold
+     - output (tap_ctrl)
+     - 1 while the tap is settling, so that the correlator freezes its weight
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - −40
+     - 27
+     - 105
+     - °C
+   * - Reference current iref
+     -
+     - 50
+     -
+     - µA
+   * - Load on each output
+     -
+     - 100
+     -
+     - fF
+   * - Source impedance of Vy and Vx
+     -
+     - 100
+     -
+     - Ω differential
+   * - Control clock
+     -
+     - 156.25
+     -
+     - MHz
+
+The five corners of the specification are tt (1.2 V, 27 °C, typical passives), ss at 1.08 V with worst-case passives at −40 °C (ss_cold) and 105 °C (ss_hot), and ff at 1.32 V with best-case passives at −40 °C (ff_cold) and 105 °C (ff_hot).
+
+.. include:: characteristics.rst
+
+Typical curves
+--------------
+
+Each plot is made by ``make plots`` (``doc/plots.py``) from the same sign-off run, apart from the transistor points of THD against amplitude, which come from ``make records``, run on the same commit at the typical corner.
+
+.. image:: datasheet_gain.png
+   :alt: data gain against weight at 100 MHz, model and extracted transistors
+
+Data gain at 100 MHz against the weight, typical corner. The line is the model in each range and the points are the transistors at the nine weights of the linearity bench (low range, half-scale data).
+
+.. image:: datasheet_response.png
+   :alt: frequency response at the five corners
+
+Frequency response of the differential output over Vy at weight +FS, both ranges, at the five corners.
+
+.. image:: datasheet_thd.png
+   :alt: THD against data amplitude, model and transistors
+
+THD at 100 MHz and weight +FS against data amplitude at the typical corner. Lines are the model and points are the transistors. The THD is almost entirely third harmonic.
+
+.. image:: datasheet_noise.png
+   :alt: output noise density at the five corners
+
+Output noise density in the low range at the five corners, from ``.noise``. ngspice has no periodic noise analysis and the reset switches are off in operation, so the density is an estimate for the circuit with settle low.
+
+Sequencer
+---------
+
+tap_ctrl (``rtl/tap_ctrl.sv``) runs on the 156.25 MHz control clock. Its counts are parameters, and the table gives their defaults. The reset is asserted at once and released through a two-stage synchroniser, and range_req passes through a two-stage synchroniser as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Parameter
+     - Cycles
+     - Time
+   * - settle after reset release
+     - STARTUP_CYCLES
+     - 360
+     - 2.304 µs
+   * - hold before settle, and settle before the range moves
+     - LEAD_CYCLES
+     - 4 each
+     - 25.6 ns each
+   * - settle after the range moves
+     - SETTLE_CYCLES
+     - 320
+     - 2.048 µs
+   * - settle low to hold low
+     - GUARD_CYCLES
+     - 32
+     - 204.8 ns
+
+During reset, settle and hold are high and range is 0. After the start-up interval settle falls, and hold follows after the guard time. A change of range_req raises hold, then settle, then moves range, holds settle for the settle interval, releases it, and releases hold after the guard time. A request that arrives during a sequence is served when the sequence ends, and hold then stays high into the next sequence. Range moves only while settle is high, so the switched half of each input capacitor changes plate while the gates are held at vbg.
+
+The sequencer's figures are in the table of electrical characteristics's source run as well (rows logic_bench, logic_reset, flow_setup, flow_hold and flow_violations). The self-checking testbench runs tap_ctrl against a behavioural model of the gates at reset time constants of 0.1 and 0.3 µs and counts every miss of the sequence above. The reset test in Icarus counts unknown outputs at every clock edge from the first reset on. The stock OpenROAD flow takes tap_ctrl to a routed layout with CORNERS = slow fast (1.08 V at 125 °C and 1.32 V at −40 °C libraries) and a 5 % derate, and its script times the routed design one corner at a time. The flow's DRC is run without the kit's global density rules, which apply to a whole chip after fill and not to a block of about 100 µm.
+
+Behavioural model
+-----------------
+
+``model/tap_model.py`` describes each range by the differential output
+
+.. math::
+
+   v_{out} = k\,\left[(x - x_{os})\,y + c_{xxy}\,x^2 y + c_{xyy}\,x\,y^2 + c_{xyyy}\,x\,y^3 + c_{xxxy}\,x^3 y\right]
+
+where x is Vx over the weight's full scale (150 mV) and y is Vy over the range's full scale, after a first-order high-pass at f_lf. The product then passes a first-order pole at f_p, which shapes the harmonics. The output noise is a density from ``.noise`` and is an estimate. Gain, weight offset and the x²y and xy² terms are the ones the specification names. The x·y³ term is needed as well, because the transistors' distortion is almost all third harmonic, which neither x²y nor xy² can produce, and the x³y term carries the bend of the gain against the weight. For a data sine of amplitude A at weight x, HD2 = c_xyy·x·A²/2 and HD3 = c_xyyy·x·A³/4 relative to k, each scaled by the pole at its own frequency.
+
+The model bench fits the parameters at each corner from short simulations of the whole circuit with the core extracted: a transient surface of triangular data at the nine weights in each range, an AC run for f_lf and f_p, and a ``.noise`` run. It then compares the model's THD at full-scale 100 MHz data and weight +FS in the high range with one transistor run of the same case, which the fit does not use. The note on the behavioural model gives the fitting in more detail, and the long records made with the model.
+
+Limitations
+-----------
+
+The core_headroom row of the design review (V_DS less V_DSsat of the Vy pair and quad, at least 30 mV sample by sample in operation) is not met at ss_hot and ss_cold, where the Vy pair works partly in triode at the data peaks. THD, linearity and dynamic range hold there, and the note on core headroom records three attempts and their analysis. The stretch rows (low-range THD at most −46 dBc, bandwidth 2 GHz) are not met.

@@ -1,0 +1,266 @@
+`timescale 1ns / 1ps
+
+// offset of one quasi-floating gate from vbg
+module gate_model #(
+  parameter real TAU_NS = 300.0,
+  parameter real START = 0.0
+) (
+  input logic settle,
+  input logic range
+);
+
+  localparam real SWING = 0.075;
+
+  real offset = START;
+  realtime updated = 0.0;
+  bit resetting = 1'b0;
+
+  function automatic void advance();
+    if (resetting) offset = offset * $exp((updated - $realtime) / TAU_NS);
+    updated = $realtime;
+  endfunction
+
+  function automatic real offset_mv();
+    advance();
+    return offset * 1e3;
+  endfunction
+
+  always @(settle) begin
+    advance();
+    resetting = settle === 1'b1;
+  end
+
+  // the switched half of the input capacitor changes plate, which steps the gate by up to its full swing
+  always @(range) begin
+    advance();
+    offset += range === 1'b1 ? SWING : -SWING;
+  end
+
+endmodule
+
+module tap_ctrl_tb;
+
+  localparam real PERIOD = 6.4;
+  localparam real STARTUP_SETTLE = 2300.0;
+  localparam real SWITCH_SETTLE = 2000.0;
+  localparam real GUARD = 204.8;
+  localparam real GATE_LIMIT_MV = 2.0;
+  localparam real VDD_MAX = 1.32;
+  localparam int SEQUENCE_WAIT = 2000;
+  localparam int STEADY_WAIT = 2000;
+  localparam int CYCLE_LIMIT = 60000;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  logic range_req;
+  logic range;
+  logic settle;
+  logic hold;
+
+  tap_ctrl dut (.*);
+
+  // gates at both ends of the reset time constant, started a full supply below and above vbg
+  gate_model #(.TAU_NS(100.0), .START(-VDD_MAX)) fast_low (.settle, .range);
+  gate_model #(.TAU_NS(100.0), .START(VDD_MAX)) fast_high (.settle, .range);
+  gate_model #(.TAU_NS(300.0), .START(-VDD_MAX)) slow_low (.settle, .range);
+  gate_model #(.TAU_NS(300.0), .START(VDD_MAX)) slow_high (.settle, .range);
+
+  int failures = 0;
+  int cycles = 0;
+  int range_moves = 0;
+  int output_moves = 0;
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  always @(posedge clk) begin
+    cycles++;
+    if (cycles >= CYCLE_LIMIT) $fatal(1, "stopped at the cycle limit of %0d cycles", CYCLE_LIMIT);
+  end
+
+  task automatic fail(string what);
+    failures++;
+    $display("fail at %0.1f ns: %s", $realtime, what);
+  endtask
+
+  // durations are differences of real times in ns, so one that equals its limit can come out a few fs short
+  function automatic bit shorter(real duration, real limit);
+    return duration < limit - 0.0005;
+  endfunction
+
+  task automatic check_gate(string name, real offset_mv, string signal);
+    if (offset_mv > GATE_LIMIT_MV || offset_mv < -GATE_LIMIT_MV)
+      fail($sformatf("gate %s is %0.3f mV from vbg when %s falls", name, offset_mv, signal));
+  endtask
+
+  task automatic check_gates(string signal);
+    check_gate("fast_low", fast_low.offset_mv(), signal);
+    check_gate("fast_high", fast_high.offset_mv(), signal);
+    check_gate("slow_low", slow_low.offset_mv(), signal);
+    check_gate("slow_high", slow_high.offset_mv(), signal);
+  endtask
+
+  // edge times
+  realtime reset_released;
+  realtime settle_rose;
+  realtime settle_fell;
+  realtime range_switched;
+  realtime hold_fell;
+  bit starting = 1'b0;
+
+  always @(posedge rst_n) begin
+    reset_released = $realtime;
+    starting = 1'b1;
+  end
+
+  always @(posedge settle) settle_rose = $realtime;
+  always @(negedge settle) settle_fell = $realtime;
+  always @(range) range_switched = $realtime;
+  always @(negedge hold) hold_fell = $realtime;
+
+  // outputs move on the rising clock edge, so their order is judged half a cycle later
+  bit watching = 1'b0;
+  logic last_range;
+  logic last_settle;
+  logic last_hold;
+
+  always @(negedge clk) begin
+    if (watching) begin
+      if ({range, settle, hold} !== {last_range, last_settle, last_hold}) output_moves++;
+
+      if (range !== last_range) begin
+        range_moves++;
+        if (!(last_settle && last_hold && settle && hold)) fail("range moved while settle or hold was low");
+      end
+
+      if (settle && !last_settle && !last_hold) fail("settle rose while hold was low");
+
+      if (!settle && last_settle) begin
+        if (starting) begin
+          if (shorter(settle_fell - reset_released, STARTUP_SETTLE))
+            fail($sformatf("settle held %0.1f ns after reset release", settle_fell - reset_released));
+          starting = 1'b0;
+        end else if (range_switched < settle_rose) begin
+          fail("settle pulse without a range switch");
+        end else if (shorter(settle_fell - range_switched, SWITCH_SETTLE)) begin
+          fail($sformatf("settle held %0.1f ns after the range switch", settle_fell - range_switched));
+        end
+        check_gates("settle");
+      end
+
+      if (!hold && last_hold) begin
+        if (settle || last_settle) fail("hold fell while settle was high");
+        else if (shorter(hold_fell - settle_fell, GUARD))
+          fail($sformatf("hold fell %0.1f ns after settle", hold_fell - settle_fell));
+        check_gates("hold");
+      end
+    end else if (rst_n === 1'b1) begin
+      watching = 1'b1;
+      if (settle !== 1'b1 || hold !== 1'b1 || range !== 1'b0) fail("outputs not at their reset levels at release");
+    end
+
+    {last_range, last_settle, last_hold} = {range, settle, hold};
+  end
+
+  task automatic after(int count, real offset);
+    repeat (count) @(posedge clk);
+    #(offset);
+  endtask
+
+  task automatic wait_settle(logic level);
+    for (int waited = 0; settle !== level && waited < SEQUENCE_WAIT; waited++) @(posedge clk);
+    if (settle !== level) fail($sformatf("settle never went to %b", level));
+  endtask
+
+  task automatic wait_hold(logic level);
+    for (int waited = 0; hold !== level && waited < SEQUENCE_WAIT; waited++) @(posedge clk);
+    if (hold !== level) fail($sformatf("hold never went to %b", level));
+  endtask
+
+  // wait out the sequences, then hold the request steady
+  task automatic finish_scenario(string scenario, logic start_range, int start_moves, int most_moves);
+    int moves;
+    int steady_moves;
+
+    after(SEQUENCE_WAIT, 0.0);
+    moves = range_moves - start_moves;
+    if (range !== range_req || settle !== 1'b0 || hold !== 1'b0)
+      fail($sformatf("%s ends with range %b settle %b hold %b for request %b", scenario, range, settle, hold,
+                     range_req));
+    if (moves > most_moves || moves % 2 != (range_req !== start_range))
+      fail($sformatf("%s moved range %0d times", scenario, moves));
+
+    steady_moves = output_moves;
+    after(STEADY_WAIT, 0.0);
+    if (output_moves != steady_moves) fail($sformatf("%s: outputs moved with the request steady", scenario));
+  endtask
+
+  initial begin
+    logic start_range;
+    int start_moves;
+
+    range_req = 1'b0;
+    #1.3 rst_n = 1'b0;
+    #100.4 rst_n = 1'b1;
+
+    // request during the start-up settle
+    start_range = 1'b0;
+    start_moves = range_moves;
+    after(150, 2.71);
+    range_req = 1'b1;
+    finish_scenario("request during start-up", start_range, start_moves, 1);
+
+    // one change
+    start_range = range;
+    start_moves = range_moves;
+    after(7, 1.93);
+    range_req = 1'b0;
+    finish_scenario("single change", start_range, start_moves, 1);
+
+    // change while settle is held
+    start_range = range;
+    start_moves = range_moves;
+    after(3, 4.17);
+    range_req = 1'b1;
+    wait_settle(1'b1);
+    after(180, 0.77);
+    range_req = 1'b0;
+    finish_scenario("change while settle is held", start_range, start_moves, 2);
+
+    // toggled back before the switch
+    start_range = range;
+    start_moves = range_moves;
+    after(11, 5.09);
+    range_req = 1'b1;
+    wait_hold(1'b1);
+    after(1, 2.33);
+    range_req = 1'b0;
+    finish_scenario("request toggled back before the switch", start_range, start_moves, 2);
+
+    // toggled back while settle is held
+    start_range = range;
+    start_moves = range_moves;
+    after(5, 3.47);
+    range_req = 1'b1;
+    wait_settle(1'b1);
+    after(100, 3.61);
+    range_req = 1'b0;
+    after(90, 1.19);
+    range_req = 1'b1;
+    finish_scenario("request toggled back while settle is held", start_range, start_moves, 1);
+
+    // change in the guard time
+    start_range = range;
+    start_moves = range_moves;
+    after(9, 0.29);
+    range_req = 1'b0;
+    wait_settle(1'b1);
+    wait_settle(1'b0);
+    after(12, 0.53);
+    range_req = 1'b1;
+    finish_scenario("change in the guard time", start_range, start_moves, 2);
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
