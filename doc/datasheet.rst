@@ -178,7 +178,7 @@ tap_ctrl (``rtl/tap_ctrl.sv``) runs on the 156.25 MHz control clock. Its counts 
 
 During reset, settle and hold are high and range is 0. After the start-up interval settle falls, and hold follows after the guard time. A change of range_req raises hold, then settle, then moves range, holds settle for the settle interval, releases it, and releases hold after the guard time. A request that arrives during a sequence is served when the sequence ends, and hold then stays high into the next sequence. Range moves only while settle is high, so the switched half of each input capacitor changes plate while the gates are held at vbg.
 
-The sequencer's figures are in the table of electrical characteristics's source run as well (rows logic_bench, logic_reset, flow_setup, flow_hold and flow_violations). The self-checking testbench runs tap_ctrl against a behavioural model of the gates at reset time constants of 0.1 and 0.3 µs and counts every miss of the sequence above. The reset test in Icarus counts unknown outputs at every clock edge from the first reset on. The stock OpenROAD flow takes tap_ctrl to a routed layout with CORNERS = slow fast (1.08 V at 125 °C and 1.32 V at −40 °C libraries) and a 5 % derate, and its script times the routed design one corner at a time. The flow's DRC is run without the kit's global density rules, which apply to a whole chip after fill and not to a block of about 100 µm.
+The sequencer's figures are in the table of electrical characteristics (rows logic_bench, logic_reset, flow_setup, flow_hold and flow_violations). In the whole-circuit testbench behind the function rows, tap_ctrl runs in Icarus through ngspice's d_cosim, with its clock, reset and request fed through source resistors with 100 ps edges and its outputs driven onto range and settle by the kit's sg13g2_buf_2 cells on the tap's supply. The self-checking testbench runs tap_ctrl against a behavioural model of the gates at reset time constants of 0.1 and 0.3 µs and counts every miss of the sequence above. The reset test in Icarus counts unknown outputs at every clock edge from the first reset on. The stock OpenROAD flow takes tap_ctrl to a routed layout with CORNERS = slow fast (1.08 V at 125 °C and 1.32 V at −40 °C libraries) and a 5 % derate, and its script times the routed design one corner at a time. The flow's DRC is run without the kit's global density rules, which apply to a whole chip after fill and not to a block of about 100 µm.
 
 Behavioural model
 -----------------
@@ -187,11 +187,11 @@ Behavioural model
 
 .. math::
 
-   v_{out} = k\,\left[(x - x_{os})\,y + c_{xxy}\,x^2 y + c_{xyy}\,x\,y^2 + c_{xyyy}\,x\,y^3 + c_{xxxy}\,x^3 y\right]
+   v_{out} = k\,\left[(x - x_{os})\,y + c_{xxy}\,x^2 y + c_{xyy}\,x\,y^2 + c_{xyyy}\,x\,y^3 + c_{xxxy}\,x^3 y + c_{xxxyyy}\,x^3 y^3\right]
 
-where x is Vx over the weight's full scale (150 mV) and y is Vy over the range's full scale, after a first-order high-pass at f_lf. The product then passes a first-order pole at f_p, which shapes the harmonics. The output noise is a density from ``.noise`` and is an estimate. Gain, weight offset and the x²y and xy² terms are the ones the specification names. The x·y³ term is needed as well, because the transistors' distortion is almost all third harmonic, which neither x²y nor xy² can produce, and the x³y term carries the bend of the gain against the weight. For a data sine of amplitude A at weight x, HD2 = c_xyy·x·A²/2 and HD3 = c_xyyy·x·A³/4 relative to k, each scaled by the pole at its own frequency.
+where x is Vx over the weight's full scale (150 mV) and y is Vy over the range's full scale, after a first-order high-pass at f_lf. The product then passes a first-order pole at f_p, which shapes the harmonics. The output noise is a density from ``.noise`` and is an estimate. Gain, weight offset and the x²y and xy² terms are the ones the specification names. The x·y³ term is needed as well, because the transistors' distortion is almost all third harmonic, which neither x²y nor xy² can produce. The x³y term carries the bend of the gain against the weight, and the x³y³ term the growth of the third harmonic at large weight. For a data sine of amplitude A at weight x, the second harmonic is k·c_xyy·x·A²/2 and the third is k·(c_xyyy·x + c_xxxyyy·x³)·A³/4, each scaled by the pole at its own frequency.
 
-The model bench fits the parameters at each corner from short simulations of the whole circuit with the core extracted: a transient surface of triangular data at the nine weights in each range, an AC run for f_lf and f_p, and a ``.noise`` run. It then compares the model's THD at full-scale 100 MHz data and weight +FS in the high range with one transistor run of the same case, which the fit does not use. The note on the behavioural model gives the fitting in more detail, and the long records made with the model.
+The model bench fits the parameters at each corner from short simulations of the whole circuit with the core extracted: a transient surface of 100 MHz data at three quarters of full scale at the nine weights in each range, an AC run for f_lf and f_p, and a ``.noise`` run. It then compares the model's THD at full-scale 100 MHz data and weight +FS in the high range with one transistor run of the same case, which the fit does not use, so the figure is a prediction in amplitude. The note on the behavioural model gives the fitting in more detail, and the long records made with the model.
 
 Limitations
 -----------

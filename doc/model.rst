@@ -433,6 +433,18 @@ since both divide by the same ``.noise`` total. In the low range the model
 gives −49.19 dBc of THD at tt against −48.23 dBc from the THD bench on the
 same working tree, which no row compares.
 
+Planted fault
+-------------
+
+The planted circuit fault draws the load resistors 8 µm long, four squares
+where two are meant. In a run of the model bench at tt on a patched copy of
+the working tree above commit 3d78599 (``signoff sim
+signoff/tubular_tap.toml model --corner tt --samples 0``), k rose from
+0.0707 to 0.1060 in the low range and f_p fell from 1.236 to 0.908 GHz
+(0.945 GHz in the high range), while thd_error_db stayed at −0.19 dB, since
+the model follows the circuit it is fitted to. The bandwidth row catches the
+fault.
+
 Records
 -------
 
