@@ -105,6 +105,7 @@ module tap_ctrl_tb;
   realtime settle_fell;
   realtime range_switched;
   realtime hold_fell;
+  realtime request_moved;
   bit starting = 1'b0;
 
   always @(posedge rst_n) begin
@@ -116,6 +117,7 @@ module tap_ctrl_tb;
   always @(negedge settle) settle_fell = $realtime;
   always @(range) range_switched = $realtime;
   always @(negedge hold) hold_fell = $realtime;
+  always @(range_req) request_moved = $realtime;
 
   // outputs move on the rising clock edge, so their order is judged half a cycle later
   bit watching = 1'b0;
@@ -151,6 +153,10 @@ module tap_ctrl_tb;
         if (settle || last_settle) fail("hold fell while settle was high");
         else if (shorter(hold_fell - settle_fell, GUARD))
           fail($sformatf("hold fell %0.1f ns after settle", hold_fell - settle_fell));
+
+        // a request past its synchroniser starts the next sequence with hold kept high
+        else if (range_req !== range && hold_fell - request_moved > 3 * PERIOD)
+          fail("hold fell with a range request waiting");
         check_gates("hold");
       end
     end else if (rst_n === 1'b1) begin

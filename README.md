@@ -123,4 +123,4 @@ The project needs the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with its d_
 | range, settle | CMOS levels, edges of 50 ps or more. `settle` = 1 resets the gates to vbg and must be held at least 2 us |
 | iref | 50 uA sunk into the tail mirror's diode |
 
-The benches under `benches/` are plain ngspice decks, one for each bench of the specification, and the waveform extractors under `measure/` are run by them as post scripts. The block benches under `benches/blocks/` were used while sizing each block, with ideal stand-ins for its neighbours, and are not part of the sign-off run. The design review and a note on each design failure met so far are under `doc/`: the design review, leakage element, weight linearity, tail mirror ratio, data left on the gates at release, core headroom, crossings, mismatch beyond the sign-off samples, and the drawn core against its schematic.
+The benches under `benches/` are plain ngspice decks, one for each bench of the specification, and the waveform extractors under `measure/` are run by them as post scripts. The block benches under `benches/blocks/` were used while sizing each block, with ideal stand-ins for its neighbours, and are not part of the sign-off run. The design review and a note on each design failure met so far are under `doc/`: the design review, leakage element, weight linearity, tail mirror ratio, data left on the gates at release, core headroom, crossings, mismatch beyond the sign-off samples, the drawn core against its schematic, the behavioural model, and the sequencer's hold between range changes. The datasheet is `doc/datasheet.rst`.
