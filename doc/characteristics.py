@@ -26,9 +26,9 @@ ROWS = (
     ("function", "Tap error from k·x·y, with the sequencer", "both ranges, weights −FS, 0, +FS", "at most 10 % of full-scale output", 1, 2),
     ("startup", "Start-up, supply at 90 % to settled", "gates from 0 V / from VDD", "at most 10 µs", 1, 2),
     ("reset_time_constant", "Gate reset time constant while settle = 1", "low / high range", "0.1 to 0.3 µs", 1, 3),
-    ("cmfb_stability", "Common-mode loop phase margin", "", "at least 45°", 1, 1),
-    ("cmfb_loop_gain", "Common-mode loop dc gain", "", "at least 20 dB", 1, 1),
-    ("model_thd", "Model less transistors, high-range THD", "tt", "within ±2 dB", 1, 2),
+    ("cmfb_stability", "Common-mode loop phase margin", "broken at the OTA output", "at least 45°", 1, 1),
+    ("cmfb_loop_gain", "Common-mode loop dc gain", "operating point", "at least 20 dB", 1, 1),
+    ("model_thd_every_corner", "Model less transistors, high-range THD", "fitted at each corner", "within ±2 dB at tt", 1, 2),
     ("logic_bench", "Sequencer testbench failures", "gate time constants 0.1 and 0.3 µs", "0", 1, 0),
     ("logic_reset", "Sequencer outputs unknown after reset", "Icarus, every clock edge", "0", 1, 0),
     ("flow_setup", "Sequencer setup slack, routed", "slow corner, 5 % derate, 156.25 MHz", "at least 0 ns", 1, 3),
@@ -37,9 +37,9 @@ ROWS = (
 )
 
 MODEL = (("k_{range}", "k (V of output per unit x·y)", 4),
-         ("x_os_{range}", "x_os", 5),
-         ("c_xxy_{range}", "c_xxy", 5),
-         ("c_xyy_{range}", "c_xyy", 5),
+         ("x_os_{range}", "x_os", 3),
+         ("c_xxy_{range}", "c_xxy", 3),
+         ("c_xyy_{range}", "c_xyy", 3),
          ("c_xyyy_{range}", "c_xyyy", 4),
          ("c_xxxy_{range}", "c_xxxy", 4),
          ("c_xxxyyy_{range}", "c_xxxyyy", 3),
@@ -105,7 +105,7 @@ def model_table(run):
         for pattern, label, digits in MODEL:
             key = pattern.format(range=name)
             lines += [f"   * - {label}", f"     - {name}"]
-            lines += [f"     - {parameters[corner][key]:.{digits}g}".replace("-", "−") for corner in CORNERS]
+            lines += ["     - " + f"{parameters[corner][key]:.{digits}g}".replace("-", "−") for corner in CORNERS]
     return lines
 
 

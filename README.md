@@ -24,7 +24,7 @@ The Gilbert core is drawn (`layout/gilbert_core.py`, in common centroid), and ev
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`, with ../shared beside the clone, so the lock check ran and passed) of commit @RUN@, over the five corners of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners, where it falls, and its view. Extracted: the Gilbert core extracted from its layout, with the other four blocks as schematics. Model: the behavioural model against the same circuit. Logic: the sequencer in Icarus. Routed: the sequencer's layout from the stock OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives min, typ and max of the same run, the sequencer's timing, the model's parameters at each corner and the main curves.
+Every figure below comes from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`, with ../shared beside the clone, so the lock check ran and passed) of commit 7faa4b6 (31 minutes in all), over the five corners of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners, where it falls, and its view. Extracted: the Gilbert core extracted from its layout, with the other four blocks as schematics. Model: the behavioural model against the same circuit. Logic: the sequencer in Icarus. Routed: the sequencer's layout from the stock OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives min, typ and max of the same run, the sequencer's timing, the model's parameters at each corner and the main curves.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The project's own rows, from the design reviews (see the design review under `do
 | bleed_after_data | at least 100 uA | 193 uA | ss_hot | extracted | met |
 | thd_high_mismatch_ss_cold, 10 samples | at most −34 dBc | −43.4 dBc | ss_cold | extracted | met |
 | weight_linearity_mismatch_ss_cold, 10 samples | at most 1 % | 0.898 % | ss_cold | extracted | met |
-| model_thd_every_corner, model less transistors | within ±2 dB | @MODELWORST@ | @MODELWHERE@ | model against extracted | met |
+| model_thd_every_corner, model less transistors | within ±2 dB | −1.38 dB | ff_hot | model against extracted | met |
 
 The core's own configuration, `signoff run signoff/gilbert_core.toml`, in the same CI run: DRC with zero errors, LVS matched, the core's bandwidth with ideal loads 1.41 GHz at worst (ff_hot, at least 1 GHz), 4513 µm² (44 × 102.6 µm). The own rule script (`make rules`) finds no LU.b and no wide-metal spacing violation on the drawn core.
 
