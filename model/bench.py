@@ -10,7 +10,7 @@ import numpy as np
 
 from measure.response import corner
 from measure.thd import thd_dbc
-from measure.waveform import WaveformError, read, steady_windows
+from measure.waveform import WaveformError, read, run, steady_windows
 from model import tap_model
 from model.tap_model import DATA_FULL_SCALE, RANGES, WEIGHT_FULL_SCALE, ModelError, TapRange
 
@@ -304,7 +304,7 @@ def environment():
     return values["SIGNOFF_DIR"], values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"]
 
 
-def main():
+def simulated_figures(argv):
     try:
         folder, header, netlist = environment()
         (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
@@ -315,17 +315,14 @@ def main():
         for deck, text in decks.items():
             (folder / deck).write_text(text)
             simulate(folder, deck)
-        results = figures(folder)
-        for name, value in results:
-            if not math.isfinite(value):
-                raise BenchError(f"{name} came out as {value}")
+        return figures(folder)
     except (BenchError, WaveformError, ModelError, OSError) as error:
         # signoff reads "name = value" from this log too, so a quoted ngspice line must not look like one
-        print(f"model: {str(error).replace(' = ', '=')}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
+        raise WaveformError(str(error).replace(" = ", "=")) from None
+
+
+def main(argv=None):
+    return run("model", simulated_figures, argv)
 
 
 if __name__ == "__main__":

@@ -9,10 +9,10 @@ WEIGHT_FULL_SCALE = 0.150
 DATA_FULL_SCALE = (0.250, 0.500)
 
 
-def write(path, columns):
+def write(path, columns, banner=BANNER):
     names = list(columns)
     with open(path, "w") as handle:
-        handle.write(BANNER)
+        handle.write(banner)
         handle.write(" " + "".join(f"{name:<16}" for name in names).rstrip() + "\n")
         np.savetxt(handle, np.column_stack([columns[name] for name in names]),
                    fmt="% .8e", delimiter="  ")
