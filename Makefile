@@ -6,6 +6,11 @@ GDS := build/gds/gilbert_core.gds
 SEQUENCER := build/rtl/tap_ctrl.vvp
 # ngspice runs at once in the targets outside CI
 JOBS ?= 6
+# the five corners of the specification, for the targets outside CI
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 .PHONY: test extractors layout rtl rules signoff pending tap logic flow records model model-records plots lock crossings mismatch quad
 
@@ -52,13 +57,11 @@ records:
 # the model bench at the five corners, outside CI
 model:
 	@mkdir -p build
-	set -o pipefail; signoff sim signoff/tubular_tap.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j $(JOBS) --out build/model_dev 2>&1 | tee build/model_dev.log
+	set -o pipefail; signoff sim signoff/tubular_tap.toml model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j $(JOBS) --out build/model_dev 2>&1 | tee build/model_dev.log
 
 # the model's long records from the run of make model, outside CI
-MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-
 model-records:
-	@set -e; for corner in $(MODEL_CORNERS); do \
+	@set -e; for corner in $(CORNERS); do \
 	  echo "== model records at $$corner"; \
 	  $(PYTHON) -m model.records all --log build/model_dev/spec/model/$$corner/command.log --out build/model_records/$$corner; \
 	done
@@ -74,16 +77,17 @@ plots:
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# each block's shortest bench at the six crossings, outside CI
+# each block's shortest bench at the six crossings, and the operating point
+# after data (operate), outside CI
 CROSSINGS := ff_lv_hot_bcs,ss_hv_cold_wcs,tt_wcs,tt_bcs,ff_hv_hot_wcs,ss_lv_cold_bcs
 
-crossings:
+crossings: $(GDS) $(SEQUENCER)
 	@mkdir -p build/crossings
-	signoff sim signoff/crossings/crossings.toml tap linearity thd bw lf noise idd cmfb startup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/run | tee build/crossings/crossings.log
+	set -o pipefail; signoff sim signoff/crossings/crossings.toml tap linearity thd bw lf noise idd cmfb startup operate --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/run | tee build/crossings/crossings.log
 
 # mismatch beyond the CI sample counts, outside CI
-mismatch:
-	@set -e; mkdir -p build/mismatch; \
+mismatch: $(GDS)
+	@set -e -o pipefail; mkdir -p build/mismatch; \
 	signoff sim signoff/tubular_tap.toml offset --corner tt --samples 200 -j $(JOBS) --out build/mismatch/offset | tee build/mismatch/offset.log; \
 	signoff sim signoff/tubular_tap.toml linearity --corner ss_cold --samples 30 -j $(JOBS) --out build/mismatch/linearity | tee build/mismatch/linearity.log; \
 	signoff sim signoff/tubular_tap.toml thd --corner ss_cold --samples 30 -j $(JOBS) --out build/mismatch/thd | tee build/mismatch/thd.log

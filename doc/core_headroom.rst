@@ -77,3 +77,17 @@ reach the gate through the fraction α = C_in/C_gate of the input capacitors,
 so the dynamic range from this source goes as C_in/√C_gate. The 30 fF C_gc of
 the first circuit only added to C_gate and was removed, and C_a and C_b were
 raised from 35 to 60 fF, which gave about 3.5 dB at ss_hot.
+
+At the crossings
+----------------
+
+``make crossings`` runs ``operate`` at the six crossings as well (see the
+note on crossings). On the circuit of commit 43241a6 the row is missed at
+two of them: by the Vy pair at ff 1.08 V 105 °C with best-case passives
+(−10.3 mV), for the reason above, and by the quad at ff 1.32 V 105 °C with
+worst-case passives (−17.0 mV), where the worst-case load resistors set the
+output common mode 0.318 V below the supply and give the largest swing,
+while the fast hot quad has the lowest V_T. The cut in I_cm above is the one
+change made for the quad; making the output common mode track the quad's V_T
+(design review case 15) is the fix left for it. THD, weight linearity and
+dynamic range hold at both crossings.

@@ -124,10 +124,28 @@ ff_lv_hot_bcs was 19.95 dB against at least 20 dB, with the bleed PMOS at
 and the case stays in CI as the project row ``cmfb_loop_gain_ff_low_vdd``,
 which runs ``cmfb`` at ff_hot with the supply at 1.08 V, the same crossing.
 
-The run below is ``make crossings JOBS=8`` on the circuit, benches and drawing
-of commit a751ad3, with the core extracted. Every binding row holds at every
-crossing. Of the stretch rows, thd_low_stretch misses at tt_wcs (−45.99 dBc)
-and ss_lv_cold_bcs (−45.5 dBc), and bandwidth_stretch at all six.
+A second ``make crossings JOBS=8`` on the circuit, benches and drawing of
+commit a751ad3, with the core extracted, met every binding row at every
+crossing, with the ``tap`` bench of that commit, which drove ``range`` and
+``settle`` from ideal sources.
+
+Since then the ``tap`` bench takes ``range`` and ``settle`` from tap_ctrl
+through ``d_cosim``, and ``make crossings`` also runs ``operate``, the
+operating point after 6 us of full-scale data, so that the rows the design
+review asked to hold in operation are taken at the crossings as well. The
+run below is ``make crossings JOBS=5`` on the circuit, benches and drawing of
+commit 43241a6 with the ``crossings`` target that adds ``operate``, with the
+core extracted and the other blocks as schematics. Every row that the first
+nine benches share with the run of a751ad3 gave the same figure there, to
+the digits below; only ``function`` moved, as its bench changed.
+
+In that run the ``tap`` bench at tt_bcs gave no figure: ngspice wrote the
+instant 5.5969 us twice, a second solution of the same time point where an
+output of the ``d_cosim`` instance changed, and the waveform reader failed on
+a time that does not increase. The reader now keeps the last solution of an
+instant for the ``tap`` bench only, and still fails on a time that goes back
+(extractor tests for both). ``signoff sim`` of ``tap`` at tt_bcs alone, with
+that reader, gave a tap error of 0.55 % there.
 
 .. list-table::
    :header-rows: 1
@@ -160,9 +178,9 @@ and ss_lv_cold_bcs (−45.5 dBc), and bandwidth_stretch at all six.
      - 1.85 mA
      - ff_hv_hot_wcs
      - at most 2.0 mA
-   * - function
-     - 1.44 %
-     - ss_hv_cold_wcs
+   * - function, with tap_ctrl through ``d_cosim``
+     - 0.89 %
+     - ss_lv_cold_bcs
      - at most 10 %
    * - cmfb_stability
      - 56.7°
@@ -180,9 +198,69 @@ and ss_lv_cold_bcs (−45.5 dBc), and bandwidth_stretch at all six.
      - 20.99 dB
      - ff_lv_hot_bcs
      - at least 20 dB
+   * - gate_cm_after_data
+     - −2.50 mV
+     - ff_hv_hot_wcs
+     - within ±10 mV
+   * - tail_vds_after_data
+     - 70.02 mV
+     - ss_lv_cold_bcs
+     - at least 70 mV
+   * - bleed_after_data
+     - 192 uA
+     - ss_lv_cold_bcs
+     - at least 100 uA
+   * - core_headroom
+     - −17.0 mV (quad)
+     - ff_hv_hot_wcs
+     - at least 30 mV: missed
 
-The row ``cmfb_loop_gain_ff_low_vdd`` names ff_hot in the main configuration;
-at the crossings ``signoff sim`` ran it at each crossing with the supply at
-1.08 V, and it gives 20.90 dB at worst (tt_bcs). At ss_lv_cold_bcs the tail
-stands at 69 mV in ``lf``, just under the 70 mV of the ``operate`` row, which is
-not run at the crossings.
+Of the stretch rows, thd_low_stretch misses at ss_lv_cold_bcs (−45.5 dBc)
+and tt_wcs (−45.99 dBc), and bandwidth_stretch at all six. The row
+``cmfb_loop_gain_ff_low_vdd`` names ff_hot in the main configuration; at the
+crossings ``signoff sim`` ran it at each crossing with the supply at 1.08 V,
+and it gives 20.90 dB at worst (tt_bcs).
+
+The tail after data stands at 70.02 mV at ss_lv_cold_bcs, on the row's
+limit: the slow devices at the low supply and −40 °C need the most V_GS in the
+Vy pair, and the tail takes what is left under VBG. It is met, with nothing
+to spare.
+
+core_headroom is missed at two crossings, in both ranges alike:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Vy pair
+     - Quad
+   * - ff_lv_hot_bcs
+     - −10.3 mV
+     - 23.9 mV
+   * - ff_hv_hot_wcs
+     - 119.2 mV
+     - −17.0 mV
+   * - ss_lv_cold_bcs
+     - 56.3 mV
+     - 186.7 mV
+   * - tt_wcs
+     - 81.0 mV
+     - 58.6 mV
+   * - tt_bcs
+     - 119.5 mV
+     - 118.6 mV
+   * - ss_hv_cold_wcs
+     - 202.6 mV
+     - 143.6 mV
+
+At ff_lv_hot_bcs the Vy pair is short of drain room for the reason it is at
+ss_hot (see the note on core headroom): at 1.08 V the quad's source stands
+Vx_cm − V_GS(quad) above ground, and the Vy pair gets what the tail leaves.
+At ff_hv_hot_wcs the quad's margin is V_T − V_GD with V_GD set by the output
+common mode's drop below VDD (0.318 V there, the most of the eleven corners
+and crossings, as worst-case load resistors set it) and by the output swing,
+which the same resistors make the largest; the fast hot quad has the lowest
+V_T. THD in the high range is −47.3 dBc there and −46.3 dBc at ff_lv_hot_bcs,
+and weight linearity and dynamic range hold at both, so the devices' short
+stay in triode at the data peaks does not show in any binding row. Both
+misses stand with the row in ``signoff/pending``.

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and each finding below was then
-worked into the circuit. The table gives the failing case, its severity, the
-fix, and the run that covers it with its result at the typical corner. Rows
-that need the other corners name them, and the corner part stands in the
-pending list until those runs are closed.
+The design review of the plan lists faults found in it before any design
+work, and each of them below was then worked into the circuit. The table
+gives the failing case, its severity, the fix, and the run that covers it
+with its result at the typical corner. Rows that need the other corners name
+them, and a row still missed there stands in the pending list.
 
 All results at tt are from the sign-off run of the clean-clone CI run of
 commit a751ad3, with the Gilbert core extracted from its layout and the other

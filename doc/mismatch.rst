@@ -6,7 +6,8 @@ the project rows of THD and weight linearity with 10 samples at ss_cold.
 ``make mismatch`` runs more samples outside CI, with the Gilbert core
 extracted from its layout and the other blocks as schematics, with the
 fixed seeds of ``signoff sim``. The run below is ``make mismatch JOBS=3`` on
-the circuit, benches and drawing of commit 40c59a5.
+the circuit, benches and drawing of commit 43241a6, the circuit of the
+sign-off run that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -22,12 +23,12 @@ the circuit, benches and drawing of commit 40c59a5.
      - weight_offset, within ±3 % as mean ± 3σ: met
    * - ``linearity``
      - ss_cold, 30
-     - deviation 0.851 to 0.906 %, σ 0.017 %
-     - at most 1 % in every sample: met, 0.094 % left in the worst sample
+     - deviation 0.852 to 0.907 %, σ 0.017 %
+     - at most 1 % in every sample: met, 0.093 % left in the worst sample
    * - ``thd``
      - ss_cold, 30
-     - high range −44.3 to −43.4 dBc (σ 0.22 dB); low range −42.9 to
-       −42.1 dBc (σ 0.19 dB)
+     - high range −44.2 to −43.4 dBc (σ 0.21 dB); low range −42.8 to
+       −42.1 dBc (σ 0.18 dB)
      - thd_high at most −34 dBc in every sample: met. The low range's stretch
        row (−46 dBc) is missed in every sample, as it is without mismatch
 
@@ -37,9 +38,7 @@ weight linearity at ss_cold moves by at most 0.06 % under mismatch; its
 margin to the specification comes from the quad's steering at the cold
 corner (see the note on weight linearity), not from matching.
 
-The bleed PMOS has since changed from 60/0.25 to 66/0.25 um, and the longer
-runs were not made again. The sign-off rows of the clean-clone CI run of
-commit a751ad3, with 10 samples at ss_cold, give −44.2 to −43.4 dBc in the
-high range and 0.852 to 0.898 % of weight linearity; the sign-off run on the
-circuit of commit 40c59a5 gave −44.3 to −43.4 dBc and 0.852 to 0.898 % for
-the same 10 samples.
+An earlier ``make mismatch JOBS=3`` on the circuit of commit 40c59a5, with
+the bleed PMOS at 60/0.25 um before it grew to 66/0.25 um, gave the same
+weight offset to the digits above, 0.851 to 0.906 % of weight linearity and
+−44.3 to −43.4 dBc of THD in the high range.

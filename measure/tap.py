@@ -77,7 +77,9 @@ def figures(argv):
     options = parser.parse_args(argv)
 
     path = options.file or default_path("tap.txt")
-    table = read(path, ["time", "vx", "vy", "out", "range", "settle"], min_rows=10)
+    # range and settle come from tap_ctrl through d_cosim, whose events make ngspice solve some
+    # instants twice; the last solution of each instant is kept
+    table = read(path, ["time", "vx", "vy", "out", "range", "settle"], min_rows=10, repeats=True)
     try:
         return measure(table["time"], table["vx"], table["vy"], table["out"],
                        (table["range"] > 0.5).astype(int), table["settle"], options.skip)

@@ -18,7 +18,13 @@ def _is_number(text):
     return True
 
 
-def read(path, columns, min_rows=2):
+def read(path, columns, min_rows=2, repeats=False):
+    """The named columns of an ngspice wrdata file, the first being the scale (time or frequency).
+
+    The scale must increase. With repeats=True a row whose scale equals the row before it is taken as
+    the simulator solving the same instant again, as ngspice does where an event-driven (XSPICE)
+    output changes at an analog time point, and only the last row of the instant is kept.
+    """
     try:
         with open(path) as handle:
             text = handle.read()
@@ -71,6 +77,11 @@ def read(path, columns, min_rows=2):
         table[name] = values
 
     scale = table[columns[0]]
+    if repeats:
+        last_of_instant = np.append(np.diff(scale) != 0, True)
+        table = {name: values[last_of_instant] for name, values in table.items()}
+        numbers = [number for number, keep in zip(numbers, last_of_instant) if keep]
+        scale = table[columns[0]]
     stalls = np.flatnonzero(np.diff(scale) <= 0)
     if stalls.size:
         index = stalls[0]

@@ -15,9 +15,8 @@ from model import tap_model
 from model.tap_model import DATA_FULL_SCALE, RANGES, WEIGHT_FULL_SCALE, ModelError, TapRange
 
 ROOT = Path(__file__).resolve().parent.parent
-OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck"] + [
-    f"osdi {OSDI}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+KIT = "ihp-sg13g2"
+OSDI_MODELS = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 # the surface is taken at the thd bench's own tone but at three quarters of full scale, so the full-scale
 # thd is a prediction from the fit, and the transistors' rise of third harmonic with frequency and the
@@ -304,10 +303,23 @@ def environment():
     return values["SIGNOFF_DIR"], values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"]
 
 
+def spiceinit():
+    """The bench's own ngspice start-up: one thread, and the kit's compiled device models under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    folder = Path(root) / KIT / "libs.tech" / "ngspice" / "osdi"
+    models = [folder / f"{name}.osdi" for name in OSDI_MODELS]
+    for model in models:
+        if not model.is_file():
+            raise BenchError(f"the kit's device model {model} is not a file")
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {model}" for model in models]) + "\n"
+
+
 def simulated_figures(argv):
     try:
         folder, header, netlist = environment()
-        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        (folder / ".spiceinit").write_text(spiceinit())
         (folder / "top.spice").write_text(top_level())
         decks = {f"surface_{name}.sp": surface_deck(name, header, netlist) for name in RANGES}
         decks["response.sp"] = response_deck(header, netlist)

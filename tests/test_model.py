@@ -324,6 +324,30 @@ def test_bench_without_its_folder_prints_nothing(capsys, monkeypatch):
     assert "SIGNOFF_DIR is not set" in captured.err
 
 
+def test_spiceinit_loads_the_kit_models_from_pdk_root(tmp_path, monkeypatch):
+    folder = tmp_path / bench.KIT / "libs.tech" / "ngspice" / "osdi"
+    folder.mkdir(parents=True)
+    for name in bench.OSDI_MODELS:
+        (folder / f"{name}.osdi").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    lines = bench.spiceinit().splitlines()
+    assert lines[0] == "set num_threads=1"
+    assert [line for line in lines if line.startswith("osdi ")] == [
+        f"osdi {folder / name}.osdi" for name in bench.OSDI_MODELS]
+
+
+def test_spiceinit_fails_without_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(bench.BenchError, match="PDK_ROOT is not set"):
+        bench.spiceinit()
+
+
+def test_spiceinit_fails_where_pdk_root_holds_no_models(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(bench.BenchError, match="mosvar.osdi is not a file"):
+        bench.spiceinit()
+
+
 def test_model_cases_regenerate_identically(tmp_path):
     make_model_cases.main(tmp_path)
     for name in make_model_cases.CASES:

@@ -67,3 +67,13 @@ def test_missing_range_fails(capsys, tmp_path, ranges, missing):
     captured = capsys.readouterr()
     assert " = " not in captured.out
     assert f"{missing} range" in captured.err
+
+
+def test_instant_solved_twice_gives_the_same_figures(capsys, tmp_path):
+    # the d_cosim sequencer makes ngspice write some instants twice; the second solution is kept
+    path = record(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    middle = len(lines) // 2
+    repeated = tmp_path / "repeated.txt"
+    repeated.write_text("".join(lines[:middle + 1] + [lines[middle]] + lines[middle + 1:]))
+    assert figures(capsys, repeated) == figures(capsys, path)

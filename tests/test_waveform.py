@@ -66,3 +66,23 @@ def test_windows_split_on_group():
     group = (time >= 50e-9).astype(int)
     windows = steady_windows(time, np.zeros(100), 9.5e-9, group=group)
     assert [(window.start, window.stop) for window in windows] == [(10, 50), (60, 100)]
+
+
+def test_repeated_instant_keeps_its_last_row(tmp_path):
+    path = write(tmp_path, HEADER + " 0 1 2\n 1 2 3\n 1 4 5\n 1 6 7\n 2 8 9\n")
+    table = read(path, ["time", "vx", "out"], repeats=True)
+    assert table["time"].tolist() == [0, 1, 2]
+    assert table["vx"].tolist() == [1, 6, 8]
+    assert table["out"].tolist() == [2, 7, 9]
+
+
+def test_repeated_instant_fails_by_default(tmp_path):
+    path = write(tmp_path, HEADER + " 0 1 2\n 1 2 3\n 1 4 5\n")
+    with pytest.raises(WaveformError, match="line 5: time does not increase"):
+        read(path, ["time"])
+
+
+def test_time_going_back_fails_with_repeats_allowed(tmp_path):
+    path = write(tmp_path, HEADER + " 0 1 2\n 2 2 3\n 2 3 4\n 1 4 5\n")
+    with pytest.raises(WaveformError, match="line 6: time does not increase"):
+        read(path, ["time"], repeats=True)
