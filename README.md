@@ -24,7 +24,7 @@ The Gilbert core is drawn (`layout/gilbert_core.py`, in common centroid), and ev
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`, with ../shared beside the clone, so the lock check ran and passed) of commit 7faa4b6 (31 minutes in all), over the five corners of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners, where it falls, and its view. Extracted: the Gilbert core extracted from its layout, with the other four blocks as schematics. Model: the behavioural model against the same circuit. Logic: the sequencer in Icarus. Routed: the sequencer's layout from the stock OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives min, typ and max of the same run, the sequencer's timing, the model's parameters at each corner and the main curves. The clean-clone CI run of edaa972, which changed only how the model bench reports and how the test cases are written, also exited 0 with the same verdicts (35 minutes in all), and the characteristics table generated from its sign-off run is identical to the datasheet's.
+Every figure below comes from the sign-off run `signoff run signoff/tubular_tap.toml` made by the clean-clone CI run (`.ci/run`, with ../shared beside the clone, so the lock check ran and passed) of commit 8e6be62 (32 minutes in all, exit 0), over the five corners of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners, where it falls, and its view. Extracted: the Gilbert core extracted from its layout, with the other four blocks as schematics. Model: the behavioural model against the same circuit. Logic: the sequencer in Icarus. Routed: the sequencer's layout from the stock OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives min, typ and max, the sequencer's timing, the model's parameters at each corner and the main curves from the clean-clone CI run of 7faa4b6, on the same circuit; the characteristics table that `doc/characteristics.py` generates from the sign-off run of 8e6be62 is identical to the datasheet's, and the worst figure of every row below is the same in both runs. Between the two, edaa972 changed how the model bench reports and how the test cases are written (its own clean-clone CI run also exited 0 with the same verdicts), and 8e6be62 mended the waveform reader of the tap bench and the model bench's path to the kit's device models.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
