@@ -51,11 +51,11 @@ flow:
 	$(PYTHON) flow/run.py
 
 # transistor thd at four data amplitudes in each range, outside CI, for the datasheet
-records:
+records: $(GDS)
 	signoff sim signoff/records/records.toml thd_amplitude --corner tt --samples 0 --out build/records/thd_amplitude
 
 # the model bench at the five corners, outside CI
-model:
+model: $(GDS)
 	@mkdir -p build
 	set -o pipefail; signoff sim signoff/tubular_tap.toml model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j $(JOBS) --out build/model_dev 2>&1 | tee build/model_dev.log
 
