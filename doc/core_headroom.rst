@@ -82,7 +82,7 @@ At the crossings
 ----------------
 
 ``make crossings`` runs ``operate`` at the six crossings as well (see the
-note on crossings). On the circuit of commit 43241a6 the row is missed at
+note on crossings). On the circuit of commit 43241a6, with the core extracted, the row is missed at
 two of them: by the Vy pair at ff 1.08 V 105 °C with best-case passives
 (−10.3 mV), for the reason above, and by the quad at ff 1.32 V 105 °C with
 worst-case passives (−17.0 mV), where the worst-case load resistors set the

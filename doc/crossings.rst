@@ -145,7 +145,7 @@ output of the ``d_cosim`` instance changed, and the waveform reader failed on
 a time that does not increase. The reader now keeps the last solution of an
 instant for the ``tap`` bench only, and still fails on a time that goes back
 (extractor tests for both). ``signoff sim`` of ``tap`` at tt_bcs alone, with
-that reader, gave a tap error of 0.55 % there.
+that reader and the core extracted, gave a tap error of 0.55 % there.
 
 .. list-table::
    :header-rows: 1

@@ -75,7 +75,7 @@ Four planted faults are caught in the same run. The range inverter driving the w
 
 That run of the whole circuit ends SIGNOFF OPEN: everything that fails stands in `signoff/pending`, and it is not signed off; the core's own run ends SIGNOFF PASS. At the core_headroom row the Vy pair works partly in triode at ss_hot; THD, linearity and dynamic range hold there. The three attempts and their analysis are in the note on core headroom. Every row that is not met stands in `signoff/pending`, which CI prints. The flow's DRC leaves out the kit's global density rules, which apply to a whole chip after fill and not to a block of about 100 µm; that is the only check left out of flow_violations.
 
-Outside CI (see the notes on crossings, mismatch and the behavioural model under `doc/`): `make crossings` runs ten benches at six crossings of process, supply, temperature and passives, and `make mismatch` runs weight offset with 200 samples at tt and weight linearity and THD with 30 samples at ss_cold. On the circuit of 43241a6 (the circuit of the sign-off run above) every binding row of the specification and every project row but core_headroom holds at the six crossings (the CMFB loop gain 20.99 dB at ff 1.08 V 105 °C bcs, and the tail after data 70.02 mV at ss 1.08 V −40 °C bcs, the least margins; the tap bench at tt with best-case passives was run again alone after the waveform reader was mended, see the note on crossings). core_headroom is missed at two crossings, which `signoff/pending` lists with the row. The longer mismatch run on the same circuit gave a weight offset of −1.95 to 1.88 % (mean ± 3σ of 200 samples), at most 0.907 % of weight linearity and at most −43.4 dBc of THD in the high range in 30 samples at ss_cold. The model's long records (`make model`, `make model-records`) give a 41-step weight linearity of up to 1.21 % at ss_cold in the low range; the specification's 1 % is set on nine steps, where the model gives 0.855 %.
+Outside CI (see the notes on crossings, mismatch and the behavioural model under `doc/`): `make crossings` runs ten benches at six crossings of process, supply, temperature and passives, and `make mismatch` runs weight offset with 200 samples at tt and weight linearity and THD with 30 samples at ss_cold. On the circuit of 43241a6 (the circuit of the sign-off run above), with the Gilbert core extracted, every binding row of the specification and every project row but core_headroom holds at the six crossings (the CMFB loop gain 20.99 dB at ff 1.08 V 105 °C bcs, and the tail after data 70.02 mV at ss 1.08 V −40 °C bcs, the least margins; the tap bench at tt with best-case passives was run again alone after the waveform reader was mended, see the note on crossings). core_headroom is missed at two crossings, which `signoff/pending` lists with the row. The longer mismatch run on the same circuit gave a weight offset of −1.95 to 1.88 % (mean ± 3σ of 200 samples), at most 0.907 % of weight linearity and at most −43.4 dBc of THD in the high range in 30 samples at ss_cold. The model's long records (`make model`, `make model-records`) give a 41-step weight linearity of up to 1.21 % at ss_cold in the low range; the specification's 1 % is set on nine steps, where the model gives 0.855 %.
 
 ## Commands
 
