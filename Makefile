@@ -41,8 +41,9 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-tap:
-	signoff sim signoff/tubular_tap.toml tap --corner tt
+# the bench's own folder, so that the sign-off run that make plots reads is left alone
+tap: $(GDS) $(SEQUENCER)
+	signoff sim signoff/tubular_tap.toml tap --corner tt --out build/tap
 
 logic:
 	signoff sim signoff/tubular_tap.toml logic --corner tt --samples 0 --out build/logic
@@ -51,16 +52,26 @@ flow:
 	$(PYTHON) flow/run.py
 
 # transistor thd at four data amplitudes in each range, outside CI, for the datasheet
+THD_RECORD := build/records/thd_amplitude/spec/thd_amplitude/tt
+
 records: $(GDS)
 	signoff sim signoff/records/records.toml thd_amplitude --corner tt --samples 0 --out build/records/thd_amplitude
 
+$(THD_RECORD):
+	$(MAKE) records
+
 # the model bench at the five corners, outside CI
+MODEL_RUN := build/model_dev/spec/model
+
 model: $(GDS)
 	@mkdir -p build
 	set -o pipefail; signoff sim signoff/tubular_tap.toml model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j $(JOBS) --out build/model_dev 2>&1 | tee build/model_dev.log
 
+$(MODEL_RUN):
+	$(MAKE) model
+
 # the model's long records from the run of make model, outside CI
-model-records:
+model-records: | $(MODEL_RUN)
 	@set -e; for corner in $(CORNERS); do \
 	  echo "== model records at $$corner"; \
 	  $(PYTHON) -m model.records all --log build/model_dev/spec/model/$$corner/command.log --out build/model_records/$$corner; \
@@ -70,16 +81,19 @@ model-records:
 RUN ?= build/signoff/tubular_tap/spec
 RUN_NAME ?= the sign-off run in $(RUN)
 
-plots:
+build/signoff/tubular_tap/spec:
+	$(MAKE) signoff
+
+plots: | $(RUN) $(THD_RECORD)
 	$(PYTHON) doc/plots.py --run $(RUN)
 	$(PYTHON) doc/characteristics.py --run $(RUN) --name "$(RUN_NAME)"
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# each block's shortest bench at the six crossings, and the operating point
+# each block's shortest bench at the seven crossings, and the operating point
 # after data (operate), outside CI
-CROSSINGS := ff_lv_hot_bcs,ss_hv_cold_wcs,tt_wcs,tt_bcs,ff_hv_hot_wcs,ss_lv_cold_bcs
+CROSSINGS := ff_lv_hot_bcs,ss_hv_cold_wcs,tt_wcs,tt_bcs,ff_hv_hot_wcs,ss_lv_cold_bcs,ss_lv_hot_bcs
 
 crossings: $(GDS) $(SEQUENCER)
 	@mkdir -p build/crossings

@@ -5,16 +5,16 @@ tubular-tap common-mode loop gain, broken at vbleed
 vsupply vdd 0 {vdd}
 
 * the blocks of the top level, wired here so that vbleed can be split
-xcore vyp vyn vxp vxn outp outn tail vgc vbg range settle vdd 0 gilbert_core
+xcore vyp vyn vxp vxn outp outn tail vgc vbg iref range settle vdd 0 gilbert_core
 xbias vdd 0 ibias icm vbg vgc vcmref bias_gen
-xmirror iref tail iota ibias icm 0 tail_mirror
+xmirror iref tail ota_tail ibias icm 0 tail_mirror
 xload vdd outp outn vbleed_load load
-xcmfb vdd 0 outp outn vcmref vbleed_ota iota cmfb
+xcmfb vdd 0 outp outn vcmref vbleed_ota ota_tail cmfb
 xw_tail tail 0 cparasitic c=8f
 xw_vbg vbg 0 cparasitic c=10f
 xw_vgc vgc 0 cparasitic c=10f
 xw_vbleed vbleed_load 0 cparasitic c=5f
-xw_iota iota 0 cparasitic c=5f
+xw_ota_tail ota_tail 0 cparasitic c=5f
 
 * loop break, series voltage and shunt current injection
 vinj vbleed_load vbleed_ota dc 0 ac 0

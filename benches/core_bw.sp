@@ -1,31 +1,47 @@
-gilbert core alone, bandwidth of each range with ideal neighbours
+gilbert core bandwidth of each range, fed by the schematics of its neighbours
+.include ../design/bias_gen.spice
+.include ../design/tail_mirror.spice
+.include ../design/load.spice
+.include ../design/cmfb.spice
 .option method=gear reltol=1e-4
 
 .param high=0
-vdd vdd 0 {vdd}
-vbg vbg 0 0.8
-vgc vgc 0 {vdd-0.3}
-itail tail 0 1.5m
+vsupply vdd 0 {vdd}
 
-* loads as the load block at tt, output common mode near vdd - 0.3 v
-rlp vdd outp 552
-rln vdd outn 552
-iblp vdd outp 0.2m
-ibln vdd outn 0.2m
-clp outp 0 100f
-cln outn 0 100f
+* the blocks and wire loads of the top level
+xcore vyp vyn vxp vxn outp outn tail vgc vbg iref range settle vdd 0 gilbert_core
+xbias vdd 0 ibias icm vbg vgc vcmref bias_gen
+xmirror iref tail ota_tail ibias icm 0 tail_mirror
+xload vdd outp outn vbleed load
+xcmfb vdd 0 outp outn vcmref vbleed ota_tail cmfb
+xw_tail tail 0 cparasitic c=8f
+xw_outp outp 0 cparasitic c=8f
+xw_outn outn 0 cparasitic c=8f
+xw_vbg vbg 0 cparasitic c=10f
+xw_vgc vgc 0 cparasitic c=10f
+xw_vbleed vbleed 0 cparasitic c=5f
+xw_ota_tail ota_tail 0 cparasitic c=5f
+
+* reference current with its shunt
+iref vdd iref 50u
+rref vdd iref 10meg
+cref vdd iref 0.5p
+
+* next-stage load
+cloadp outp 0 100f
+cloadn outn 0 100f
 
 * inputs through 50 ohm a side
 vyps yps 0 dc {vdd-0.3} ac 0.5
 vyns yns 0 dc {vdd-0.3} ac 0.5 180
+vxps xps 0 {vdd-0.1+0.075}
+vxns xns 0 {vdd-0.1-0.075}
 ryp yps vyp 50
 ryn yns vyn 50
-vxps vxp 0 {vdd-0.1+0.075}
-vxns vxn 0 {vdd-0.1-0.075}
+rxp xps vxp 50
+rxn xns vxn 50
 vrange range 0 {high*vdd}
 vsettle settle 0 0
-
-xdut vyp vyn vxp vxn outp outn tail vgc vbg range settle vdd 0 gilbert_core
 
 .control
 foreach level 0 1

@@ -5,7 +5,8 @@ xp_ref ibias ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 0.3 ua per square, v_s
 xp_stack vbg ibias vdd vdd sg13_lv_pmos w=110u l=1u ng=22 ; 37.5 ua, 0.23 v across it at ss_cold
 
 * vbg replica stack
-xm_rep vbg vbg rep vss sg13_lv_nmos w=4u l=0.13u ng=4 ; four fingers of the vy pair at its current density
+xm_shift vbg vbg rep_drain vss sg13_lv_nmos w=40u l=0.5u ng=8 ; about 0.3 v below vbg, so the replica runs near the vy pair's v_ds rather than at its v_gs, and its drop grows with v_t as the quad's v_gs does
+xm_rep rep_drain vbg rep vss sg13_lv_nmos w=4u l=0.13u ng=4 ; four fingers of the vy pair at its current density
 xr_rep rep vss vss rppd w=1u l=11u ; 0.11 v at 37.5 ua, the core's tail voltage
 xc_vbg vbg vss cap_cmim w=36u l=36u ; 2 pf, holds vbg while the gates are reset
 

@@ -1,4 +1,4 @@
-.subckt cmfb vdd vss outp outn vcmref vbleed iota
+.subckt cmfb vdd vss outp outn vcmref vbleed ota_tail
 
 * common-mode sense
 xrs_p outp sense vss rppd w=0.5u l=10u b=7 ; 43 kohm, costs 1.3 % of differential gain
@@ -7,8 +7,8 @@ xcf_p sense outp cap_cmim w=2.6u l=2.6u ; 10 ff feed-forward, small as it loads 
 xcf_n sense outn cap_cmim w=2.6u l=2.6u ; as xcf_p
 
 * ota
-xm1 diode sense iota vss sg13_lv_nmos w=3u l=2u ; v_gs high enough for drain headroom, low enough to leave 0.16 v on iota at ss_cold
-xm2 vbleed vcmref iota vss sg13_lv_nmos w=3u l=2u ; twin of xm1
+xm1 diode sense ota_tail vss sg13_lv_nmos w=3u l=2u ; v_gs high enough for drain headroom, low enough to leave 0.16 v on ota_tail at ss_cold
+xm2 vbleed vcmref ota_tail vss sg13_lv_nmos w=3u l=2u ; twin of xm1
 xm3 diode diode vdd vdd sg13_lv_pmos w=16u l=1u ; v_sg below the bleed gates keeps xm1 saturated, long l for gain
 xm4 vbleed diode vdd vdd sg13_lv_pmos w=16u l=1u ; twin of xm3
 

@@ -1,4 +1,4 @@
-.subckt gilbert_core vyp vyn vxp vxn outp outn tail vgc vbg range settle vdd vss
+.subckt gilbert_core vyp vyn vxp vxn outp outn tail vgc vbg iref range settle vdd vss
 
 * vy pair
 xm1 qp gp tail vss sg13_lv_nmos w=80u l=0.13u ng=80 ; 0.75 ma at 9.4 ua/um, the density of the vbg replica, low v_dssat for the 1.08 v stack
@@ -12,33 +12,40 @@ xm6 outp vxp qn vss sg13_lv_nmos w=20u l=1.2u ng=4 ; as xm3
 
 * input capacitors, gate on the top plate
 xca_p gp vyp cap_cmim w=6.3u l=6.3u ; c_a 60 ff, large against the gate's own capacitance so alpha is high and kt/c low
-xcb_p gp bp cap_cmim w=6.3u l=6.3u ; c_b equal to c_a so the range doubles
+xcb_p gp plate_p cap_cmim w=6.3u l=6.3u ; c_b equal to c_a so the range doubles
 xca_n gn vyn cap_cmim w=6.3u l=6.3u ; as xca_p
-xcb_n gn bn cap_cmim w=6.3u l=6.3u ; as xcb_p
+xcb_n gn plate_n cap_cmim w=6.3u l=6.3u ; as xcb_p
 
 * range switches on the driven plates of c_b
-xsw_yp_n vyp range_b bp vss sg13_lv_nmos w=2u l=0.13u ; nmos half, little use near vdd - 0.3 v
-xsw_yp_p vyp range bp vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; v_sg only 0.3 v above |v_t| at ss with vy at vdd - 0.3 v, so three times the vgc side: its r_on against c_b and bp's wiring set the low range's bandwidth
-xsw_gp_n vgc range bp vss sg13_lv_nmos w=2u l=0.13u ; as xsw_yp_n
-xsw_gp_p vgc range_b bp vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; differential current returns through the other side's switch, r_on c_b pole near 10 ghz at tt
-xsw_yn_n vyn range_b bn vss sg13_lv_nmos w=2u l=0.13u ; as xsw_yp_n
-xsw_yn_p vyn range bn vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; as xsw_yp_p
-xsw_gn_n vgc range bn vss sg13_lv_nmos w=2u l=0.13u ; as xsw_yp_n
-xsw_gn_p vgc range_b bn vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as xsw_gp_p
+xsw_yp_n vyp range_b plate_p vss sg13_lv_nmos w=2u l=0.13u ; nmos half, little use near vdd - 0.3 v
+xsw_yp_p vyp range plate_p vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; v_sg only 0.3 v above |v_t| at ss with vy at vdd - 0.3 v, so three times the vgc side: its r_on against c_b and the plate's wiring set the low range's bandwidth
+xsw_gp_n vgc range plate_p vss sg13_lv_nmos w=2u l=0.13u ; as xsw_yp_n
+xsw_gp_p vgc range_b plate_p vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; differential current returns through the other side's switch, r_on c_b pole near 10 ghz at tt
+xsw_yn_n vyn range_b plate_n vss sg13_lv_nmos w=2u l=0.13u ; as xsw_yp_n
+xsw_yn_p vyn range plate_n vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; as xsw_yp_p
+xsw_gn_n vgc range plate_n vss sg13_lv_nmos w=2u l=0.13u ; as xsw_yp_n
+xsw_gn_p vgc range_b plate_n vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as xsw_gp_p
 
-* gate dc from vbg, wells at vbg
-xlk1_p gp vss lkp1 vbg sg13_lv_pmos w=0.15u l=12u ; pseudo-resistor of six minimum-width pmos in triode, near square-law symmetric so the gate swing does not rectify
-xlk2_p lkp1 vss lkp2 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
-xlk3_p lkp2 vss lkp3 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
-xlk4_p lkp3 vss lkp4 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
-xlk5_p lkp4 vss lkp5 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
-xlk6_p lkp5 vss vbg vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
-xlk1_n gn vss lkn1 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
-xlk2_n lkn1 vss lkn2 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
-xlk3_n lkn2 vss lkn3 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
-xlk4_n lkn3 vss lkn4 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
-xlk5_n lkn4 vss lkn5 vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
-xlk6_n lkn5 vss vbg vbg sg13_lv_pmos w=0.15u l=12u ; as xlk1_p
+* leakage element: two cut-off pmos in anti-series, sources and well on the midpoint
+* the midpoint follows half of the gate's swing through xlkc and xlkd, and the devices'
+* gates follow the midpoint through a source follower and xlkg, so each device sees a
+* symmetric swing and the element does not rectify the data at any frequency
+xlka_p gp leak_gate_p leak_mid_p leak_mid_p sg13_lv_pmos w=0.3u l=1u ; v_sg from the follower, a few na of channel current
+xlkb_p vbg leak_gate_p leak_mid_p leak_mid_p sg13_lv_pmos w=0.3u l=1u ; as xlka_p
+xlkc_p gp leak_mid_p cap_cmim w=3.65u l=3.65u ; 20 ff, sets the midpoint near half of the gate's swing against xlkd_p, the wells and the wiring
+xlkd_p leak_mid_p vbg cap_cmim w=2.6u l=2.6u ; 10 ff, so mim rather than the unextracted well sets the ratio
+xlkg_p leak_mid_p leak_gate_p cap_cmim w=2.6u l=2.6u ; carries the midpoint's swing above the follower's bandwidth
+xlko_p vdd leak_mid_p leak_gate_p vss sg13_lv_nmos w=0.3u l=2u ; follower: its v_gs at 0.1 ua sets the pmos v_sg, and it draws nothing from the midpoint
+xlki_p leak_gate_p iref vss vss sg13_lv_nmos w=0.5u l=13u ; about 0.1 ua from the tail mirror's gate line
+xlka_n gn leak_gate_n leak_mid_n leak_mid_n sg13_lv_pmos w=0.3u l=1u ; as xlka_p
+xlkb_n vbg leak_gate_n leak_mid_n leak_mid_n sg13_lv_pmos w=0.3u l=1u ; as xlka_p
+xlkc_n gn leak_mid_n cap_cmim w=3.65u l=3.65u ; as xlkc_p
+xlkd_n leak_mid_n vbg cap_cmim w=2.6u l=2.6u ; as xlkd_p
+xlkg_n leak_mid_n leak_gate_n cap_cmim w=2.6u l=2.6u ; as xlkg_p
+xlko_n vdd leak_mid_n leak_gate_n vss sg13_lv_nmos w=0.3u l=2u ; as xlko_p
+xlki_n leak_gate_n iref vss vss sg13_lv_nmos w=0.5u l=13u ; as xlki_p
+
+* reset to vbg while settle is high
 xrs_p gp settle_b vbg vbg sg13_lv_pmos w=0.15u l=3.8u ; sets the reset time constant inside 0.1-0.3 us over the corners with the drawn gate's 0.23 pf, 40 ff of it wiring
 xrs_n gn settle_b vbg vbg sg13_lv_pmos w=0.15u l=3.8u ; as xrs_p
 

@@ -27,8 +27,9 @@ blocks as schematics.
        triode.
      - High
      - A leakage device at each gate that carries the gate current with a
-       few millivolts of drop. It is now a chain of six PMOS in triode with
-       their wells at VBG (see the note on the leakage element and case 14).
+       few millivolts of drop. It is now a pair of cut-off PMOS in weak
+       inversion whose current follows a bias current (see the note on the
+       leakage element and cases 14, 18 and 23).
      - ``lf`` prints ``gate_offset_mv`` for each gate and ``tail_vds_v``.
        Row ``gate_offset`` (within 10 mV) holds at tt: −0.48 mV on each gate.
        ``lf`` and ``noise`` run at every corner in the sign-off run.
@@ -169,7 +170,7 @@ Cases from the review of the first circuit
      - The note on weight linearity is rewritten around the steering term.
        The quad is 20/1.2 um under an 80 um Vy pair. An offset-pair doublet
        met the row with 0.35 % but tripled the weight offset, and was dropped.
-     - ``benches/blocks/quad_ac.sp`` (``make quad``) prints the quad's g_m,
+     - ``make quad`` (``benches/blocks/quad_ac.sp``) prints the quad's g_m,
        the transconductance and the output impedance at nine weights.
        ``linearity`` at every corner, and row
        ``weight_linearity_mismatch_ss_cold`` with 10 samples.
@@ -179,7 +180,8 @@ Cases from the review of the first circuit
        and the tail and bleed follow.
      - High
      - Six PMOS in series in triode, gates at 0 V and wells at VBG, whose
-       current is near odd in the swing (see the note on the leakage element).
+       current is near odd in the swing. Replaced by the bootstrapped cut-off
+       element of cases 18 and 23 (see the note on the leakage element).
      - ``operate`` runs 6 us of full-scale data at full weight in each range.
        Rows ``gate_cm_after_data`` (within 10 mV), ``tail_vds_after_data``
        (at least 70 mV) and ``bleed_after_data`` (at least 100 uA).
@@ -216,3 +218,133 @@ Cases from the review of the first circuit
      - Row ``core_headroom`` from ``operate``. It is missed by the Vy pair at
        ss_cold and ss_hot and stands in the pending list (see the note on
        core headroom).
+
+Cases from the review of the landed tap
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 18
+     - The leakage element was six PMOS in triode with their gates at 0 V,
+       not a cut-off path, and it rectified the data: the gates sank 2.3 mV
+       below VBG after 18 us of high-range data at tt.
+     - High
+     - A cut-off element: two PMOS in anti-series in weak inversion, their
+       V_SG set by a bias current through a source follower, and their
+       midpoint and gates bootstrapped to half of the gate's swing (see the
+       note on the leakage element). Reviewed once more as an architecture
+       change (cases 23 to 25).
+     - ``lf`` (gate_offset, lf_corner), ``operate`` (gate_cm_after_data at
+       100 MHz) and ``tone`` (gate_cm_slow_data at 3 and 10 MHz) at every
+       corner: {CASE18}
+   * - 19
+     - ``operate`` read its windows about one time constant after release,
+       so its rows were not settled figures.
+     - Medium
+     - ``operate`` starts from the operating point, which the new element
+       keeps under data, and prints the drift of the gates' common mode, the
+       tail voltage and the bleed current between its last two 200 ns
+       windows. Rows ``gate_cm_drift``, ``tail_drift`` and ``bleed_drift``
+       fail while they still move. The crossing ss 1.08 V 105 °C with
+       best-case passives was added.
+     - {CASE19}
+   * - 20
+     - The tail sat 32 mV under its V_DSsat at tt, and the VBG replica ran at
+       V_DS ≈ V_GS while the Vy pair ran at 0.26 to 0.36 V, so the tail's
+       current depended on its V_DS.
+     - Medium
+     - The replica's drain sits a diode drop (a 40/0.5 um NMOS) below VBG, so
+       it runs near the Vy pair's V_DS, and the drop grows with V_T as the
+       quad's V_GS does. ``operate`` prints the tail's margin and current,
+       and row ``tail_current`` holds the current within ±10 % of its tt
+       figure. The replica does not copy the quad itself (case 24).
+     - {CASE20}
+   * - 21
+     - The leakage elements, reset PMOS and range switches were drawn as a
+       left half and its mirror, without end dummies.
+     - Medium
+     - The p and n devices of each pair are interleaved in one row (A B B A
+       for the leakage PMOS and the range switches, mirrored about a shared
+       stripe for the single-finger reset PMOS), with end dummies; the small
+       MIMs are placed as matched pairs. README and datasheet corrected.
+     - DRC and LVS of the core in ``signoff run signoff/gilbert_core.toml``;
+       row ``weight_offset``: {CASE21}
+   * - 22
+     - ``core_bw`` drove the drawn core from ideal stand-ins at a bias the
+       circuit never has.
+     - Medium
+     - ``core_bw`` drives the core from the bias generator, tail mirror,
+       loads and CMFB schematics, wired as the top level wires them.
+     - Row ``core_bandwidth``: {CASE22}
+   * - —
+     - Proposed: fold the data stage to free the stack under the quad.
+     - —
+     - Rejected on the current and bandwidth budgets (about 2.8 times the Vy
+       tail current). The project row ``core_headroom`` stands as out of
+       reach with its three attempts (see the note on core headroom).
+     - —
+
+Cases from the review of the leakage element
+--------------------------------------------
+
+One reviewer, who had no part in the design, read the specification, the plan,
+the earlier reviews, the netlists, benches and notes, and worked cases on the
+first bootstrapped element by hand and with ngspice runs on the schematic in a
+copy of the tree. The cases that showed no fault were the gate current
+against the element's saturation current, cut-off at every corner, start-up
+from 0 V and from VDD, 100 MHz data for 12 us, the low-frequency corner, the
+noise at ff_hot, a 4 % mismatch of one bootstrapping capacitor (0.10 mV of
+differential gate offset), forward bias of the gate-to-well junction, and the
+feed's leakage at ff_hot. The reviewer did not simulate the extracted core or
+run mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 23
+     - Full-scale high-range data below about 30 MHz. The gates' feed, a
+       0.15/4 um NMOS from VLK with its gate on VBG, conducted 0.5 to 1.7 uS,
+       so the devices' gates stopped following the midpoint, and the gates
+       settled 12.1 mV (tt) and 15.8 mV (ss_cold) below VBG at 10 MHz and
+       15.5 mV below at 3 MHz (tt). The near-zero figure at 100 MHz came
+       from two errors that cancelled.
+     - Medium
+     - The devices' gates are driven by an NMOS source follower from the
+       midpoint, whose V_GS sets their V_SG, so they follow the midpoint at
+       every frequency. The midpoint's MIMs were resized to put it at half of
+       the gate's swing with the wells' capacitance counted. A full-scale
+       tone at 3 and 10 MHz was added as the ``tone`` bench.
+     - Rows ``gate_cm_slow_data`` and ``gate_cm_slow_drift``: {CASE23}
+   * - 24
+     - The level-shifted replica matched the Vy pair's V_DS only at tt and
+       drifted ±0.17 V from it at the other corners, so the tail spread from
+       −10.0 to +9.3 % of its tt current, and at ss_hot the tail took 9.8 mV
+       more from the Vy pair, which cost 0.9 dB of THD.
+     - Medium
+     - The resistor shift became an NMOS diode, whose drop follows V_T as
+       the quad's V_GS does (−9.4 to +8.3 % at the operating point). A
+       replica of the quad itself cannot sit in the replica's stack: at the
+       fast corners the quad's source lies within 50 mV of VBG, and at ss_cold
+       a level shift above VBG leaves no room under the 1.08 V supply. The
+       row ``tail_current`` is missed at the crossing ss 1.08 V 105 °C with
+       best-case passives and stands in the pending list.
+     - Row ``tail_current``: {CASE24}
+   * - 25
+     - The drawn core still held the six-PMOS chain and no VLK, so every
+       extracted row would fail.
+     - High
+     - The core was drawn again with the new element.
+     - DRC and LVS of the core: {CASE25}

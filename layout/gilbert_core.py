@@ -12,8 +12,11 @@ VY_W, VY_L, VY_FINGERS = 80.0, 0.13, 80
 QUAD_W, QUAD_L, QUAD_FINGERS = 20.0, 1.2, 4
 CAP_W, CAP_L = 6.3, 6.3
 SWITCH_N_W, SWITCH_VY_W, SWITCH_GC_W, SWITCH_L = 2.0, 24.0, 8.0, 0.13
-SWITCH_VY_FINGERS = 6
-LEAK_W, LEAK_L, LEAK_COUNT = 0.15, 12.0, 6
+SWITCH_VY_FINGERS, SWITCH_GC_FINGERS = 6, 2
+LEAK_W, LEAK_L = 0.3, 1.0
+FOLLOWER_W, FOLLOWER_L = 0.3, 2.0
+SINK_W, SINK_L = 0.5, 13.0
+LEAK_CAPS = {"xlkc": 3.65, "xlkd": 2.6, "xlkg": 2.6}
 RESET_W, RESET_L = 0.15, 3.8
 INV_RANGE_P_W, INV_RANGE_N_W = 2.0, 1.0
 INV_SETTLE_P_W, INV_SETTLE_N_W = 0.5, 0.3
@@ -363,7 +366,7 @@ CAP_TOP = CORE_BOTTOM - 3.0
 CAP_Y0 = CAP_TOP - 0.6 - UNIT_L - 5 * (UNIT_L + GAP)
 ROWS = [CAP_Y0 + j * (UNIT_L + GAP) for j in range(6)]
 CAP_BOTTOM = CAP_Y0 - 0.6
-UNITS = {4: ("vyp", "bp", "gp"), 3: ("vyn", "bn", "gn"), 2: ("bn", "vyn", "gn"), 1: ("bp", "vyp", "gp")}
+UNITS = {4: ("vyp", "plate_p", "gp"), 3: ("vyn", "plate_n", "gn"), 2: ("plate_n", "vyn", "gn"), 1: ("plate_p", "vyp", "gp")}
 unit = device("cmim", w=f"{UNIT_W:g}u", l=f"{UNIT_L:g}u")
 for y in ROWS:
     for x in COLUMNS:
@@ -393,10 +396,10 @@ for side in (1, -1):
     stack(middle - 0.5, CORE_BOTTOM, middle + 0.5, CORE_BOTTOM + RING, 1, 5)
 
 # bottom plates out to the side lines, left and right halves joined under the bottom dummies
-# from the array outward, bp, vyp, vyn, bn on the left and bn, vyn, vyp, bp on the right, and the crossings
-# under the array in the same order: each switched plate has only its own data line beside it, as one beside
-# the other data line cut the low range's bandwidth
-LINES = {"bp": (0, 3), "vyp": (1, 2), "vyn": (2, 1), "bn": (3, 0)}
+# from the array outward, plate_p, vyp, vyn, plate_n on the left and plate_n, vyn, vyp, plate_p on the right,
+# and the crossings under the array in the same order: each switched plate has only its own data line beside it,
+# as one beside the other data line cut the low range's bandwidth
+LINES = {"plate_p": (0, 3), "vyp": (1, 2), "vyn": (2, 1), "plate_n": (3, 0)}
 crossing = {}
 for j, nets in UNITS.items():
     middle = ROWS[j] + UNIT_L / 2
@@ -418,115 +421,276 @@ for k, (net, (left, right)) in enumerate(LINES.items()):
         stack(x1, y - 0.25, x2, y + 0.25, 3, 4)
     rect("m4", SIDE_LINES[left][0], y - 0.25, -SIDE_LINES[right][0], y + 0.25)
 
-# leakage chains and reset pmos: p side left, n side its mirror, one well at vbg
+# leakage elements, reset pmos, followers, sinks and leakage capacitors, centred under the array
 leak = Mos("pmos", LEAK_W, LEAK_L)
-reset = Mos("pmos", RESET_W, RESET_L)
-CENTRE, ROW_PITCH = 0.45, 1.3
-LEAK_RING_TOP = CAP_BOTTOM - 2.0
-LEAK_Y0 = LEAK_RING_TOP - RING - 2.2
-leak_rows = [LEAK_Y0 - i * ROW_PITCH for i in range(LEAK_COUNT + 1)]
-LEAK_INNER = -CENTRE - leak.width - 0.8
-LEAK_RING_BOTTOM = leak_rows[-1] - 0.105 - 0.8 - RING
-for track in (GP_TRACK, mirrored(GP_TRACK)):
-    rect("m5", track[0], LEAK_Y0 + 1.0, track[1], CAP_TOP - 0.62)
-    stack(track[0], CAP_TOP - 0.62, track[1], CAP_TOP, 3, 5)
+follower = Mos("nmos", 2 * FOLLOWER_W, FOLLOWER_L, 2)
+follower_dummy = Mos("nmos", FOLLOWER_W, FOLLOWER_L)
+sink = Mos("nmos", SINK_W, SINK_L)
+reset = Mos("pmos", 2 * RESET_W, RESET_L, 2)
+reset_dummy = Mos("pmos", RESET_W, RESET_L)
+# each leakage pmos in a well of its own, 1.8 um from the next as wells on different nets must be
+PITCH = 0.92 + 1.8
+GATE_X, VBG_X = PITCH, 2.5 * PITCH
+LEAK_TOP = CAP_BOTTOM - 0.5
+RESET_Y = LEAK_TOP - 2.0
+ISLAND_Y = RESET_Y - 5.0
+# bars nested under the islands, the n side's short ones on top, so that no stub crosses a bar of the other side
+BARS = {net: (ISLAND_Y - 1.95 - offset, ISLAND_Y - 1.65 - offset)
+        for net, offset in (("leak_gate_n", 0), ("leak_mid_n", 0.9), ("leak_mid_p", 2.1), ("leak_gate_p", 3.3))}
+BAR_ENDS = {"leak_gate_n": PITCH / 2 + 1.0, "leak_mid_n": PITCH / 2,
+            "leak_mid_p": 1.5 * PITCH, "leak_gate_p": 1.5 * PITCH + 1.0}
+# drops from the bars to the followers on the lines of the n side's stubs
+GATE_DROP_X, MID_DROP_X = PITCH / 2 + 0.85, PITCH / 2 - 0.15
+FOLLOWER_Y = ISLAND_Y - 6.5
+FOLLOWER_X = -follower.width / 2
+FOLLOWER_DUMMY_X = FOLLOWER_X - 0.21 - follower_dummy.width
+FOLLOWER_TOP = FOLLOWER_Y + FOLLOWER_W
+# capacitor row under the followers, inner edges of the mims measured from the axis
+LEAK_CAP_TOP = FOLLOWER_Y - 1.2
+LEAK_CAP_X = {"xlkg": 1.5, "xlkd": 6.5, "xlkc": 12.02}
+XLKG_Y = LEAK_CAP_TOP - 0.6 - LEAK_CAPS["xlkg"]
+TOPVIA_Y = XLKG_Y + LEAK_CAPS["xlkg"] / 2
+# the midpoint's topmetal1 stops 1.64 um short of the gate's on xlkc, which the kit draws 0.565 um inside its mim
+MID_BLOCK_END = LEAK_CAP_X["xlkc"] + 0.565 - 1.64
+GP_DROP_X = LEAK_CAP_X["xlkc"] + LEAK_CAPS["xlkc"] / 2
+GATE_END = LEAK_CAP_TOP + 0.3
+SINK_Y = LEAK_CAP_TOP - LEAK_CAPS["xlkc"] - 2.1
+SINK_X = FOLLOWER_X + follower.stripe(0) - sink.stripe(1)
+
+
+def strap(x1, x2, y, middle):
+    """poly across the gate ends of a 0.15 um row based at y, contact and metal1 pad at middle"""
+    rect("poly", x1, y + 0.38, x2, y + 0.9)
+    rect("cont", middle - 0.08, y + 0.56, middle + 0.08, y + 0.72)
+    rect("m1", middle - 0.16, y + 0.49, middle + 0.16, y + 0.79)
+
+
+# gp and gn: out to their columns below the array, down to the reset and leakage rows, then out and down to xlkc
 for flip in (False, True):
     half = shift(0, 0, flip_x=flip)
-    inner = -CENTRE - 0.15
-    for i, y in enumerate(leak_rows):
-        mos = reset if i == 0 else leak
-        x0 = -CENTRE - mos.width
-        place(mos.cell, half * shift(x0, y))
-        middle = x0 + mos.width / 2
-        rect("poly", middle - 0.2, y + 0.35, middle + 0.2, y + 0.8, half)
-        rect("cont", middle - 0.08, y + 0.52, middle + 0.08, y + 0.68, half)
-        rect("m1", middle - 0.13, y + 0.42, middle + 0.13, y + 0.78, half)
-        rect("via1", middle - 0.095, y + 0.505, middle + 0.095, y + 0.695, half)
+    rect("m5", GP_TRACK[0], LEAK_TOP - 0.62, GP_TRACK[1], CAP_TOP - 0.62, half)
+    stack(GP_TRACK[0], CAP_TOP - 0.62, GP_TRACK[1], CAP_TOP, 3, 5, half)
+    rect("m5", -GATE_X - 0.31, LEAK_TOP - 0.62, GP_TRACK[1], LEAK_TOP, half)
+    rect("m5", -GATE_X - 0.31, ISLAND_Y + 1.38, -GATE_X + 0.31, LEAK_TOP, half)
+    stack(-GATE_X - 0.31, RESET_Y - 0.16, -GATE_X + 0.31, RESET_Y + 0.46, 2, 5, half)
+    stack(-GATE_X - 0.31, ISLAND_Y + 1.38, -GATE_X + 0.31, ISLAND_Y + 2.0, 2, 5, half)
+    rect("m5", -GP_DROP_X - 0.31, ISLAND_Y + 1.38, -GATE_X, ISLAND_Y + 2.0, half)
+    rect("m5", -GP_DROP_X - 0.31, GATE_END, -GP_DROP_X + 0.31, ISLAND_Y + 2.0, half)
+    stack(-GP_DROP_X - 0.31, GATE_END, -GP_DROP_X + 0.31, GATE_END + 0.62, 5, 6, half)
+    rect("tm1", -GP_DROP_X - 1.26, LEAK_CAP_TOP - 3.0, -GP_DROP_X + 1.26, GATE_END + 1.04, half)
 
-    # series links at alternate ends; gp enters at the inner ends of the reset and first leak rows
-    outer = -CENTRE - leak.width + 0.15
-    for i in range(LEAK_COUNT):
-        x = inner if i % 2 == 0 else outer
-        rect("m1", x - 0.08, leak_rows[i + 1] + 0.02, x + 0.08, leak_rows[i] + 0.28, half)
-    stack(GP_TRACK[0], LEAK_Y0 + 1.0, GP_TRACK[1], LEAK_Y0 + 1.62, 1, 5, half)
-    rect("m1", GP_TRACK[0], LEAK_Y0 + 1.0, inner + 0.08, LEAK_Y0 + 1.3, half)
-    rect("m1", inner - 0.08, LEAK_Y0 + 0.02, inner + 0.08, LEAK_Y0 + 1.3, half)
+# reset pair: drains gp and gn at the ends, vbg in the middle, in a well at vbg
+RESET_X = -reset.width / 2
+RESET_EDGE = -RESET_X + 0.21 + reset_dummy.width
+place(reset.cell, shift(RESET_X, RESET_Y))
+strap(RESET_X + reset.poly(0)[0], RESET_X + reset.poly(1)[1], RESET_Y, 0)
+rect("m1", -0.16, RESET_Y + 0.49, 0.16, RESET_Y + 1.3)
+rect("via1", -0.095, RESET_Y + 1.055, 0.095, RESET_Y + 1.245)
+rect("m1", -0.08, RESET_Y - 0.6, 0.08, RESET_Y + 0.1)
+for flip in (False, True):
+    half = shift(0, 0, flip_x=flip)
+    rect("m1", RESET_X, RESET_Y - 0.02, RESET_X + 0.3, RESET_Y + 0.3, half)
+    via1_on_stripe(half, RESET_X + 0.15, RESET_Y + 0.15)
+    rect("m2", RESET_X, RESET_Y, -GATE_X, RESET_Y + 0.3, half)
+for x in (-RESET_EDGE, RESET_EDGE - reset_dummy.width):
+    place(reset_dummy.cell, shift(x, RESET_Y))
+    strap(x + reset_dummy.poly(0)[0], x + reset_dummy.poly(0)[1], RESET_Y, x + reset_dummy.width / 2)
+    rect("m1", x + 0.07, RESET_Y - 0.6, x + reset_dummy.width - 0.07, RESET_Y + 0.79)
+ntap(-RESET_EDGE, RESET_Y - 0.9, RESET_EDGE, RESET_Y - 0.3)
+rect("nwell", -RESET_EDGE - 0.31, RESET_Y - 1.14, RESET_EDGE + 0.31, RESET_Y + 0.61)
 
-    # vbg at the outer end of the reset row and the far end of the last leak row
-    reset_outer = -CENTRE - reset.width + 0.15
-    rect("m1", LEAK_INNER, LEAK_Y0 + 0.02, reset_outer + 0.08, LEAK_Y0 + 0.28, half)
-    last = leak_rows[-1]
-    if LEAK_COUNT % 2:
-        rect("m1", LEAK_INNER, last + 0.02, outer + 0.08, last + 0.28, half)
-    else:
-        rect("m1", inner - 0.08, last + 0.02, 0, last + 0.28, half)
-        rect("m1", -0.3, LEAK_RING_BOTTOM + RING - 0.1, 0, last + 0.28, half)
+# leakage pmos, one well each, p n n p between dummies tied to vbg
+# the drains step right by half a pitch to their lines, and the gates are contacted on the outer side
+rotate = db.DTrans(db.DTrans.R90, db.DVector(0, 0))
+ISLANDS = [None, ("p", "gp"), ("n", "vbg"), ("n", "gn"), ("p", "vbg"), None]
+for i, island in enumerate(ISLANDS):
+    x, y = (i - 2.5) * PITCH, ISLAND_Y
+    frame = shift(x, y, flip_x=i > 2)
+    place(leak.cell, frame * shift(0.15, 0) * rotate)
+    rect("poly", -1.05, 0.64, -0.3, 1.04, frame)
+    rect("cont", -0.93, 0.76, -0.77, 0.92, frame)
+    ntap(x - 0.15, y - 0.63, x + 0.15, y - 0.21)
+    rect("nwell", x - 0.46, y - 0.87, x + 0.46, y + 1.99)
+    rect("m1", x - 0.15, y + 1.37, x + 0.15, y + 1.69)
+    if island is None:
+        rect("m1", -1.0, 0.59, 0, 1.09, frame)
+        rect("m1", x - 0.15, y - 0.63, x + 0.15, RESET_Y - 0.6)
+        continue
 
-    # leak gates to vss
-    middle = -CENTRE - leak.width / 2
-    rect("m2", middle - 0.15, LEAK_RING_BOTTOM - 1.0, middle + 0.15, leak_rows[1] + 0.75, half)
-    rect("m2", VSS_LINE[0], LEAK_RING_BOTTOM - 1.0, middle + 0.15, LEAK_RING_BOTTOM - 0.7, half)
+    side, drain = island
+    mid, gate = BARS[f"leak_mid_{side}"], BARS[f"leak_gate_{side}"]
+    stack(-1.0, 0.59, -0.7, 1.09, 1, 3, frame)
+    rect("m3", -1.0, gate[0] - y, -0.7, 0.59, frame)
+    stack(-1.0, gate[0] - y, -0.7, gate[1] - y, 2, 3, frame)
+    rect("m1", x - 0.15, y - 1.4, x + 0.15, y + 0.23)
+    stack(0, -1.4, 0.3, -0.9, 1, 3, frame)
+    rect("m3", 0, mid[0] - y, 0.3, -0.9, frame)
+    stack(0, mid[0] - y, 0.3, mid[1] - y, 2, 3, frame)
+    rect("via1", x - 0.095, y + 1.435, x + 0.095, y + 1.625)
+    line = x + PITCH / 2
+    rect("m2", x - 0.15, y + 1.38, line + 0.15, y + 1.68)
+    if drain == "vbg":
+        rect("m2", line - 0.15, y + 1.38, line + 0.15, RESET_Y - 0.45)
+        rect("via1", line - 0.095, RESET_Y - 0.695, line + 0.095, RESET_Y - 0.505)
 
-reset_gate = CENTRE + reset.width / 2
-rect("m2", -reset_gate - 0.15, LEAK_Y0 + 0.45, reset_gate + 0.15, LEAK_Y0 + 0.75)
-stack(-0.25, LEAK_Y0 + 0.45, 0.25, LEAK_Y0 + 0.75, 2, 3)
-ring(ntap, LEAK_INNER - RING, LEAK_RING_BOTTOM, -LEAK_INNER + RING, LEAK_RING_TOP)
-rect("nwell", LEAK_INNER - RING - 0.4, LEAK_RING_BOTTOM - 0.4, -LEAK_INNER + RING + 0.4, LEAK_RING_TOP + 0.4)
+# leakage capacitors: xlkg, xlkd and xlkc outward from the axis, p at left and n at right
+for name, inner in LEAK_CAP_X.items():
+    size = LEAK_CAPS[name]
+    cell = device("cmim", w=f"{size:g}u", l=f"{size:g}u")
+    for x in (-inner - size, inner):
+        place(cell, shift(x, LEAK_CAP_TOP - 0.6 - size))
 
-# range switches: p side left, n side its mirror, the two inverters between them
-switch_vy = Mos("pmos", SWITCH_VY_W, SWITCH_L, SWITCH_VY_FINGERS)
-switch_pmos = Mos("pmos", SWITCH_GC_W, SWITCH_L, 2)
-switch_nmos = Mos("nmos", SWITCH_N_W, SWITCH_L, 1)
+# bars, each only as long as its stubs need
+for net, (y1, y2) in BARS.items():
+    rect("m2", -BAR_ENDS[net], y1, BAR_ENDS[net], y2)
+
+# followers: one drain on vdd at the axis, sources on the leakage gates at the ends, gates contacted above
+place(follower.cell, shift(FOLLOWER_X, FOLLOWER_Y))
+for flip, side in ((False, "p"), (True, "n")):
+    half = shift(0, 0, flip_x=flip)
+    gate, mid = BARS[f"leak_gate_{side}"], BARS[f"leak_mid_{side}"]
+
+    # leakage gate: from its bar through the follower's source to the bottom plate of xlkg
+    stack(-GATE_DROP_X - 0.15, gate[0], -GATE_DROP_X + 0.15, gate[1], 2, 3, half)
+    rect("m3", -GATE_DROP_X - 0.15, LEAK_CAP_TOP - 1.0, -GATE_DROP_X + 0.15, gate[1], half)
+    stack(-GATE_DROP_X - 0.25, FOLLOWER_Y - 0.05, -GATE_DROP_X + 0.15, FOLLOWER_TOP + 0.05, 1, 3, half)
+    stack(-GATE_DROP_X - 0.31, LEAK_CAP_TOP - 1.0, -GATE_DROP_X + 0.31, LEAK_CAP_TOP - 0.38, 3, 5, half)
+
+    # midpoint: from its bar to the follower's gate, down to the topmetal1 over xlkg and xlkd, on to a tab of xlkc
+    poly = FOLLOWER_X + follower.poly(0)[0], FOLLOWER_X + follower.poly(0)[1]
+    rect("poly", poly[0], FOLLOWER_TOP + 0.12, poly[1], FOLLOWER_TOP + 0.5, half)
+    rect("cont", -MID_DROP_X - 0.08, FOLLOWER_TOP + 0.245, -MID_DROP_X + 0.08, FOLLOWER_TOP + 0.405, half)
+    stack(-MID_DROP_X - 0.21, FOLLOWER_TOP + 0.195, -MID_DROP_X + 0.21, FOLLOWER_TOP + 0.7, 1, 3, half)
+    stack(-MID_DROP_X - 0.15, mid[0], -MID_DROP_X + 0.15, mid[1], 2, 3, half)
+    rect("m3", -MID_DROP_X - 0.15, LEAK_CAP_TOP + 0.3, -MID_DROP_X + 0.15, mid[1], half)
+    stack(-MID_DROP_X - 0.15, LEAK_CAP_TOP + 0.3, -MID_DROP_X + 0.15, LEAK_CAP_TOP + 0.92, 3, 5, half)
+    inner = LEAK_CAP_X["xlkg"] + 0.04
+    rect("m5", -inner - 0.94, LEAK_CAP_TOP + 0.3, -MID_DROP_X + 0.15, LEAK_CAP_TOP + 0.92, half)
+    rect("topvia1", -inner - 0.84, LEAK_CAP_TOP + 0.4, -inner - 0.42, LEAK_CAP_TOP + 0.82, half)
+    rect("tm1", -inner - 1.64, XLKG_Y + 0.04, -inner, LEAK_CAP_TOP + 1.24, half)
+    rect("tm1", -MID_BLOCK_END, XLKG_Y + 0.04, -inner, XLKG_Y + 2.56, half)
+    rect("m5", -LEAK_CAP_X["xlkc"] + 0.6, TOPVIA_Y - 0.31, -MID_BLOCK_END + 0.94, TOPVIA_Y + 0.31, half)
+    rect("topvia1", -MID_BLOCK_END + 0.42, TOPVIA_Y - 0.21, -MID_BLOCK_END + 0.84, TOPVIA_Y + 0.21, half)
+
+# follower dummies tied to vss through taps of their own
+for x in (FOLLOWER_DUMMY_X, -FOLLOWER_DUMMY_X - follower_dummy.width):
+    place(follower_dummy.cell, shift(x, FOLLOWER_Y))
+    gate_contact(None, x + follower_dummy.poly(0)[0], x + follower_dummy.poly(0)[1], FOLLOWER_TOP + 0.15)
+    rect("m1", x + 0.07, FOLLOWER_Y - 1.0, x + follower_dummy.width - 0.07, FOLLOWER_TOP + 0.405)
+    ptap(x, FOLLOWER_Y - 1.0, x + follower_dummy.width, FOLLOWER_Y - 0.4)
+    stack(x, FOLLOWER_Y - 1.0, x + follower_dummy.width, FOLLOWER_Y - 0.4, 1, 2)
+rect("m2", VSS_LINE[0], FOLLOWER_Y - 1.0, FOLLOWER_DUMMY_X, FOLLOWER_Y - 0.4)
+rect("m2", -FOLLOWER_DUMMY_X, FOLLOWER_Y - 1.0, -VSS_LINE[0], FOLLOWER_Y - 0.4)
+
+# sinks: drains under xlkg, sources out at the ends, one gate strap for iref
+# the 13 um sinks get no end dummies, as these would double the row
+for flip in (False, True):
+    half = shift(0, 0, flip_x=flip)
+    place(sink.cell, half * shift(SINK_X, SINK_Y))
+    drain, source = SINK_X + sink.stripe(1), SINK_X + sink.stripe(0)
+    rect("m1", drain - 0.08, SINK_Y + 0.4, drain + 0.08, XLKG_Y - 1.1, half)
+    stack(drain - 0.15, XLKG_Y - 1.22, drain + 0.15, XLKG_Y - 0.5, 1, 5, half)
+    rect("m1", source - 0.08, SINK_Y - 0.75, source + 0.08, SINK_Y + 0.1, half)
+gate_contact(shift(0, SINK_Y, flip_y=True), SINK_X + sink.poly(0)[0], -SINK_X - sink.poly(0)[0], 0.15)
+rect("m1", -0.3, SINK_Y - 0.405, 0.3, SINK_Y - 0.245)
+ptap(SINK_X, SINK_Y - 1.3, -SINK_X, SINK_Y - 0.7)
+stack(SINK_X, SINK_Y - 1.3, -SINK_X, SINK_Y - 0.7, 1, 2)
+rect("m2", VSS_LINE[0], SINK_Y - 1.3, -VSS_LINE[0], SINK_Y - 0.7)
+
+# vbg: from the outer island dummies down to the bottom plates of xlkd
+for x in (-VBG_X, VBG_X):
+    stack(x - 0.15, ISLAND_Y - 1.2, x + 0.15, ISLAND_Y - 0.6, 1, 4)
+    rect("m4", x - 0.15, LEAK_CAP_TOP - 0.62, x + 0.15, ISLAND_Y - 0.6)
+    stack(x - 0.31, LEAK_CAP_TOP - 0.62, x + 0.31, LEAK_CAP_TOP, 4, 5)
+
+# range switches: a pmos row and an nmos row, the p side at both ends and the n side in the middle
+# every pmos finger is 4 um, and each 2 um nmos is two 1 um fingers under pmos stripes of its nets
+GATES = {"pmos": {"vy": "range", "vgc": "range_b"}, "nmos": {"vy": "range_b", "vgc": "range"}}
+SWITCH_FINGER = SWITCH_VY_W / SWITCH_VY_FINGERS
+SWITCH_NETS = ["vyp", "plate_p", "vyp", "plate_p", "vgc", "plate_n", "vyn", "plate_n", "vyn"]
+SWITCH_NETS += SWITCH_NETS[-2::-1]
+switch_pmos = Mos("pmos", 2 * (SWITCH_VY_W + SWITCH_GC_W), SWITCH_L, 2 * (SWITCH_VY_FINGERS + SWITCH_GC_FINGERS))
+switch_nmos = Mos("nmos", 2 * SWITCH_N_W, SWITCH_L, 4)
+pmos_dummy = Mos("pmos", SWITCH_FINGER, SWITCH_L)
+nmos_dummy = Mos("nmos", SWITCH_N_W / 2, SWITCH_L)
+NMOS_UNITS = (2, 10)
 inv_range = (Mos("pmos", INV_RANGE_P_W, INV_L), Mos("nmos", INV_RANGE_N_W, INV_L))
 inv_settle = (Mos("pmos", INV_SETTLE_P_W, INV_L), Mos("nmos", INV_SETTLE_N_W, INV_L))
-SWITCH_TOP = LEAK_RING_BOTTOM - 0.4 - 3.0
-SWITCH_X0 = -3.5 - switch_pmos.width - SWITCH_VY_FINGERS * switch_pmos.pitch
-VGC_K = SWITCH_VY_FINGERS
-SWITCH_HALF = 8.3
+SWITCH_TOP = SINK_Y - 1.9
+SWITCH_X0 = -switch_pmos.width / 2
+SWITCH_HALF = 9.9
 TAP_TOP = SWITCH_TOP - 0.4
-PMOS_BASE = TAP_TOP - 0.6 - 2.7 - switch_pmos.finger
+ABOVE = TAP_TOP - 0.6 - 3.2
+PMOS_BASE = ABOVE - SWITCH_FINGER
 NMOS_BASE = PMOS_BASE - 1.8 - switch_nmos.finger
 SWITCH_BASE = NMOS_BASE - 3.3
-ABOVE = PMOS_BASE + switch_pmos.finger
-TOP_TRACKS = {name: (ABOVE + 0.9 + k * 0.6, ABOVE + 1.26 + k * 0.6) for k, name in enumerate(("range", "range_b", "settle"))}
+# gate tracks 1.4 um above the row, as nearer ones loaded the top plate track
+TOP_TRACKS = {name: (ABOVE + 1.4 + k * 0.6, ABOVE + 1.76 + k * 0.6)
+              for k, name in enumerate(("range", "range_b", "settle"))}
 BOTTOM_TRACKS = {name: (SWITCH_BASE + 1.0 + k * 0.6, SWITCH_BASE + 1.36 + k * 0.6)
                  for k, name in enumerate(("settle", "range", "range_b"))}
-SWITCH_TRACKS = {"bp": (0.3, 1.1), "vyp": (1.5, 2.3), "vgc": (2.7, 3.5)}
+# each plate on an outer track, beside its own data line only
+SWITCH_TRACKS = {name: (0.03 + k * 0.86, 0.53 + k * 0.86)
+                 for k, name in enumerate(("plate_n", "vyn", "vgc", "vyp", "plate_p"))}
 below = shift(0, NMOS_BASE, flip_y=True)
 
-for flip in (False, True):
-    half = shift(0, 0, flip_x=flip)
-    side = -1 if flip else 1
-    place(switch_vy.cell, half * shift(SWITCH_X0, PMOS_BASE))
-    place(switch_pmos.cell, half * shift(SWITCH_X0 + VGC_K * switch_pmos.pitch, PMOS_BASE))
-    for k in (VGC_K - 1, VGC_K):
-        place(switch_nmos.cell, half * shift(SWITCH_X0 + k * switch_pmos.pitch, NMOS_BASE))
 
-    # stripes bp, vy, ..., vy, bp, vgc, bp; the vy, bp and vgc ones of the last three drop to the nmos pair
-    nets = ("bp", "vyp") * (SWITCH_VY_FINGERS // 2) + ("bp", "vgc", "bp")
-    stripes = [SWITCH_X0 + switch_pmos.stripe(k) for k in range(len(nets))]
+def stripe(k):
+    return SWITCH_X0 + switch_pmos.stripe(k)
+
+
+def runs(nets):
+    """(first, last, net) for each run of equal gate nets"""
+    found = []
     for k, net in enumerate(nets):
-        via1_on_stripe(half, stripes[k], PMOS_BASE + centre(SWITCH_TRACKS[net]))
-        if VGC_K - 1 <= k <= VGC_K + 1:
-            rect("m1", stripes[k] - 0.08, NMOS_BASE + switch_nmos.finger - 0.1, stripes[k] + 0.08, PMOS_BASE + 0.1, half)
-    for net, line in (("vyp", SIDE_LINES[1]), ("bp", SIDE_LINES[0])):
+        if found and found[-1][2] == net:
+            found[-1][1] = k
+        else:
+            found.append([k, k, net])
+    return found
+
+
+place(switch_pmos.cell, shift(SWITCH_X0, PMOS_BASE))
+for k, net in enumerate(SWITCH_NETS):
+    via1_on_stripe(None, stripe(k), PMOS_BASE + centre(SWITCH_TRACKS[net]))
+kinds = ["vgc" if "vgc" in SWITCH_NETS[k:k + 2] else "vy" for k in range(len(SWITCH_NETS) - 1)]
+for first, last, net in runs([GATES["pmos"][kind] for kind in kinds]):
+    x = gate_contact(None, SWITCH_X0 + switch_pmos.poly(first)[0], SWITCH_X0 + switch_pmos.poly(last)[1], ABOVE + 0.15)
+    via_to_track(x, ABOVE + 0.245, TOP_TRACKS[net])
+for unit in NMOS_UNITS:
+    x0 = stripe(unit) - 0.15
+    place(switch_nmos.cell, shift(x0, NMOS_BASE))
+    for k in range(unit, unit + 5):
+        rect("m1", stripe(k) - 0.08, NMOS_BASE + switch_nmos.finger - 0.1, stripe(k) + 0.08, PMOS_BASE + 0.1)
+    for first, last, net in runs([GATES["nmos"][kind] for kind in kinds[unit:unit + 4]]):
+        left, right = x0 + switch_nmos.poly(first)[0], x0 + switch_nmos.poly(last)[1]
+        widen = 0.085 if first == last else 0
+        x = gate_contact(below, left - widen, right + widen, 0.15)
+        via_to_track(x, NMOS_BASE - 0.245, BOTTOM_TRACKS[net])
+
+# dummies: pmos at the row ends tied to vdd, nmos at the ends and between the units tied to vss
+for x in (SWITCH_X0 - 0.21 - pmos_dummy.width, -SWITCH_X0 + 0.21):
+    place(pmos_dummy.cell, shift(x, PMOS_BASE))
+    gate_contact(None, x + pmos_dummy.poly(0)[0] - 0.085, x + pmos_dummy.poly(0)[1] + 0.085, ABOVE + 0.15)
+    rect("m1", x + 0.07, PMOS_BASE, x + pmos_dummy.width - 0.07, TAP_TOP - 0.3)
+for x in (stripe(NMOS_UNITS[0]) - 0.36 - nmos_dummy.width, -nmos_dummy.width / 2, -stripe(NMOS_UNITS[0]) + 0.36):
+    place(nmos_dummy.cell, shift(x, NMOS_BASE))
+    gate_contact(below, x + nmos_dummy.poly(0)[0] - 0.085, x + nmos_dummy.poly(0)[1] + 0.085, 0.15)
+    rect("m1", x + 0.07, SWITCH_BASE + 0.3, x + nmos_dummy.width - 0.07, NMOS_BASE + nmos_dummy.finger)
+
+# data and plate tracks from the side lines across the whole row, so both sides see the same wiring
+for flip, vy, plate in ((False, "vyp", "plate_p"), (True, "vyn", "plate_n")):
+    half = shift(0, 0, flip_x=flip)
+    for net, line, end in ((vy, SIDE_LINES[1], stripe(16)), (plate, SIDE_LINES[0], stripe(15))):
         track = SWITCH_TRACKS[net]
-        rect("m2", line[0], PMOS_BASE + track[0], stripes[-1] + 0.2, PMOS_BASE + track[1], half)
+        rect("m2", line[0], PMOS_BASE + track[0], end + 0.2, PMOS_BASE + track[1], half)
         stack(line[0], PMOS_BASE + track[0], line[1], PMOS_BASE + track[1], 2, 3, half)
+        rect("m3", line[0], PMOS_BASE + track[0], line[1], crossing[net], half)
 
-    # gates: pmos pairs above, nmos singles below
-    for first, last, net in ((0, VGC_K - 1, "range"), (VGC_K, VGC_K + 1, "range_b")):
-        x = gate_contact(half, SWITCH_X0 + switch_pmos.poly(first)[0], SWITCH_X0 + switch_pmos.poly(last)[1], ABOVE + 0.15)
-        via_to_track(side * x, ABOVE + 0.245, TOP_TRACKS[net])
-    for k, net in ((VGC_K - 1, "range_b"), (VGC_K, "range")):
-        left, right = SWITCH_X0 + switch_pmos.poly(k)[0], SWITCH_X0 + switch_pmos.poly(k)[1]
-        x = gate_contact(half * below, left - 0.085, right + 0.085, 0.15)
-        via_to_track(side * x, NMOS_BASE - 0.245, BOTTOM_TRACKS[net])
-
-# inverters: drains joined across the gap, gates contacted above and below
+# inverters beside the rows: drains joined across the gap, gates contacted above and below
 GAP_MIDDLE = (NMOS_BASE + switch_nmos.finger + PMOS_BASE) / 2
-INPUTS = {"range": -3.0, "settle": 1.6}
-for (pmos, nmos), x, net, out in ((inv_range, -2.5, "range", "range_b"), (inv_settle, -0.66, "settle", "settle_b")):
+INPUTS = {"range": -8.9, "settle": 8.9}
+for (pmos, nmos), x, net in ((inv_range, -8.21, "range"), (inv_settle, 7.4, "settle")):
     place(pmos.cell, shift(x, PMOS_BASE))
     place(nmos.cell, shift(x, NMOS_BASE))
     source, drain = x + pmos.stripe(0), x + pmos.stripe(1)
@@ -538,10 +702,14 @@ for (pmos, nmos), x, net, out in ((inv_range, -2.5, "range", "range_b"), (inv_se
     middle = gate_contact(below, x + nmos.poly(0)[0], drain + 0.32, 0.15)
     via_to_track(middle, NMOS_BASE - 0.245, BOTTOM_TRACKS[net])
     stack(drain - 0.2, GAP_MIDDLE - 0.3, drain + 0.2, GAP_MIDDLE + 0.3, 1, 3)
-    if out == "range_b":
+    if net == "range":
         INPUTS["range_b"] = drain
     else:
-        rect("m3", drain - 0.2, GAP_MIDDLE - 0.3, drain + 0.2, LEAK_Y0 + 0.75)
+        # settle_b climbs straight up under the bottom plate of xlkd_n, which keeps it off the midpoint
+        rect("m3", drain - 0.2, GAP_MIDDLE - 0.3, drain + 0.2, RESET_Y + 1.3)
+        stack(drain - 0.2, RESET_Y + 1.0, drain + 0.2, RESET_Y + 1.3, 2, 3)
+        # the bar runs out to both sides so that it passes gp and gn alike
+        rect("m2", -drain - 0.2, RESET_Y + 1.0, drain + 0.2, RESET_Y + 1.3)
 
 # gate nets joined above and below
 for net, x in INPUTS.items():
@@ -555,12 +723,14 @@ ntap(-SWITCH_HALF, TAP_TOP - 0.6, SWITCH_HALF, TAP_TOP)
 ptap(-SWITCH_HALF, SWITCH_BASE, SWITCH_HALF, SWITCH_BASE + 0.6)
 rect("nwell", -SWITCH_HALF - 0.4, PMOS_BASE - 0.6, SWITCH_HALF + 0.4, SWITCH_TOP)
 
-# side lines down to the switches, vss lines from the switch ties up to the core ring
+# vdd from the tap up the axis to the followers' drain
+stack(-0.15, TAP_TOP - 0.55, 0.15, TAP_TOP - 0.05, 1, 3)
+rect("m3", -0.15, TAP_TOP - 0.55, 0.15, FOLLOWER_Y - 0.2)
+stack(-0.15, FOLLOWER_Y - 0.75, 0.15, FOLLOWER_Y - 0.2, 1, 3)
+rect("m1", -0.08, FOLLOWER_Y - 0.5, 0.08, FOLLOWER_Y + 0.1)
+
+# vss lines from the switch ties up to the core ring
 for side in (1, -1):
-    for net, line, track in (("vyp", SIDE_LINES[1], "vyp"), ("bp", SIDE_LINES[0], "bp")):
-        x1, x2 = sorted((side * line[0], side * line[1]))
-        other = {"vyp": "vyn", "bp": "bn"}[net] if side < 0 else net
-        rect("m3", x1, PMOS_BASE + SWITCH_TRACKS[track][0], x2, crossing[other])
     x1, x2 = sorted((side * VSS_LINE[0], side * VSS_LINE[1]))
     rect("m2", x1, SWITCH_BASE, x2, CORE_BOTTOM + RING)
     rect("m1", min(x1, -side * SWITCH_HALF), SWITCH_BASE, max(x2, -side * SWITCH_HALF), SWITCH_BASE + 0.6)
@@ -578,7 +748,8 @@ label("outp", "m3", centre(INNER_STRAP), quad_top + RING + 1.0)
 label("outn", "m3", -centre(INNER_STRAP), quad_top + RING + 1.0)
 label("tail", "m3", centre(INNER_STRAP), centre(tail_buses[0]))
 label("vgc", "m2", 0, PMOS_BASE + centre(SWITCH_TRACKS["vgc"]))
-label("vbg", "m1", LEAK_INNER - RING / 2, LEAK_Y0)
+label("vbg", "m4", -VBG_X, FOLLOWER_Y)
+label("iref", "m1", 0, SINK_Y - 0.325)
 label("range", "m3", INPUTS["range"], NMOS_BASE + 1.0)
 label("settle", "m3", INPUTS["settle"], NMOS_BASE + 1.0)
 label("vdd", "m1", SWITCH_HALF - 0.3, TAP_TOP - 0.3)
