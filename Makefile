@@ -97,7 +97,7 @@ CROSSINGS := ff_lv_hot_bcs,ss_hv_cold_wcs,tt_wcs,tt_bcs,ff_hv_hot_wcs,ss_lv_cold
 
 crossings: $(GDS) $(SEQUENCER)
 	@mkdir -p build/crossings
-	set -o pipefail; signoff sim signoff/crossings/crossings.toml tap linearity thd bw lf noise idd cmfb startup operate --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/run | tee build/crossings/crossings.log
+	set -o pipefail; signoff sim signoff/crossings/crossings.toml tap linearity thd bw lf noise idd cmfb startup operate tone --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/run | tee build/crossings/crossings.log
 
 # mismatch beyond the CI sample counts, outside CI
 mismatch: $(GDS)

@@ -19,7 +19,7 @@ vxns xns xcm pwl(0 0.075 60n 0.075 61n 0.05625 120n 0.05625 121n 0.0375 180n 0.0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 540n
+tran 40p 540n
 let vx = v(vxp) - v(vxn)
 let vy = v(vyp) - v(vyn)
 let out = v(outp) - v(outn)

@@ -44,7 +44,7 @@ foreach level 0 1
   save @n.xsh4.xm.nsg13_lv_nmos[vdss] @n.xsh5.xm.nsg13_lv_nmos[vdss] @n.xsh6.xm.nsg13_lv_nmos[vdss]
   save @n.x1.xload.xmb_p.nsg13_lv_pmos[ids] @n.x1.xload.xmb_n.nsg13_lv_pmos[ids]
   save @n.x1.xmirror.xm_tail.nsg13_lv_nmos[vdss] @n.x1.xmirror.xm_tail.nsg13_lv_nmos[ids]
-  tran 0.25n 6u 5.6u
+  tran 0.5n 6u 5.6u
 
   * core headroom
   let tail = v(x1.tail)

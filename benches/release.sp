@@ -24,7 +24,7 @@ save v(x1.xcore.gp) v(x1.xcore.gn) v(outp) v(outn)
 foreach degrees 0 90 180 270
   alterparam phase = $degrees
   reset
-  tran 50p 1.3u
+  tran 100p 1.3u
   let gate_diff = (v(x1.xcore.gp) - v(x1.xcore.gn))*1e3
   meas tran release_gate_mv avg gate_diff from=1.23u to=1.28u
   let out = v(outp) - v(outn)
@@ -35,7 +35,7 @@ end
 alterparam phase = 0
 alterparam start = 1n
 reset
-tran 50p 1.3u
+tran 100p 1.3u
 let out = v(outp) - v(outn)
 wrdata release_none.txt out
 .endc

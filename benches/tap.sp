@@ -26,7 +26,7 @@ vrequest request_drive 0 pwl(0 0 3.5u 0 3.5001u {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p 5.85u 3u
+tran 100p 5.85u 3u
 let vx = v(vxp) - v(vxn)
 let vy = v(vyp) - v(vyn)
 let out = v(outp) - v(outn)

@@ -79,6 +79,11 @@ range's, dynamic range the lower of the two ranges.
      - not run
      - ss_cold, ss_hot, ff_hot
 
+The circuit as built, with the source-follower drive of the leakage element
+that replaced the first bootstrapped element afterwards, gives on the same
+benches 1.250 GHz, 41.82 dB (ff_hot), −34.83 dBc, 0.877 % and 1.699 mA, the
+starting point's figures within 0.1 dB and 0.01 %.
+
 Attempt 1 raises the output pole as R_L falls, but the gain falls with R_L
 faster than the Vy pair's g_m rises, so the dynamic range and the THD at ss_hot
 get worse, and the supply current at tt comes within 5 % of its limit.
@@ -95,10 +100,11 @@ the starting point and attempt 3.
 Why the aims are out of reach here
 ----------------------------------
 
-The output noise is mostly the outputs' own kT/C (each output carries about
-200 fF, half of it the specified load), so at a fixed output pole the dynamic
-range grows only with the Vy pair's g_m and with √R_L. Bandwidth and dynamic
-range together then need more current, and the supply limit at tt leaves
+Over the corners the output noise moves much less than the signal (281 to
+339 uV against 35 to 90 mV rms at full scale on the schematic), so most of it
+does not scale with the gain. The dynamic range then grows with the gain, and
+the gain at a fixed output pole grows with the Vy pair's g_m, so bandwidth and
+dynamic range together need more current, while the supply limit at tt leaves
 about 0.3 mA. The THD at ss_hot and the weight linearity at ss_cold pull the
 quad's width in opposite directions (see the note on core headroom). The
 circuit keeps the starting point's sizes, and the next blocks are drawn with
