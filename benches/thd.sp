@@ -16,14 +16,14 @@ vxns xns 0 {vdd-0.1-0.075}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 100n
+tran 20p 100n
 let out = v(outp) - v(outn)
 wrdata thd_low.txt out
 
 alterparam high = 1
 alterparam amplitude = 0.25
 reset
-tran 10p 100n
+tran 20p 100n
 let out = v(outp) - v(outn)
 wrdata thd_high.txt out
 .endc
