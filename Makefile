@@ -91,8 +91,8 @@ plots: | $(RUN) $(THD_RECORD)
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# each block's shortest bench at the seven crossings, and the operating point
-# after data (operate), outside CI
+# each block's shortest bench, the operating point after data (operate) and the
+# slow data (tone) at the seven crossings, outside CI
 CROSSINGS := ff_lv_hot_bcs,ss_hv_cold_wcs,tt_wcs,tt_bcs,ff_hv_hot_wcs,ss_lv_cold_bcs,ss_lv_hot_bcs
 
 crossings: $(GDS) $(SEQUENCER)

@@ -26,12 +26,12 @@ Block diagram
 
    clk, rst_n, range_req ─► tap_ctrl ─► range, settle (to the tap), hold (to the correlator)
 
-Each data-pair gate sums Vy through C_a, either Vy or VGC through C_b, and finds its DC level at vbg through a cut-off leakage element, two PMOS in anti-series biased in weak inversion from a replica and bootstrapped to the gate's swing so that it does not rectify the data. In the low range C_b is on Vy, and in the high range it is on VGC, so the gate sees half of the data and the full scale doubles. The reset PMOS joins each gate to vbg while settle is high, with a time constant of 0.1 to 0.3 µs, so that the gates store the mean of the data rather than its value at the instant of release.
+Each data-pair gate sums Vy through C_a, either Vy or VGC through C_b, and finds its DC level at vbg through a cut-off leakage element, two PMOS in anti-series biased in weak inversion by a source follower from the tail mirror's bias and bootstrapped to the gate's swing, so that it does not rectify the data. In the low range C_b is on Vy, and in the high range it is on VGC, so the gate sees half of the data and the full scale doubles. The reset PMOS joins each gate to vbg while settle is high, with a time constant of 0.1 to 0.3 µs, so that the gates store the mean of the data rather than its value at the instant of release.
 
 .. image:: gilbert_core.png
    :alt: the drawn Gilbert core
 
-The drawn core measures 44 × 102.6 µm (4513 µm²). The Vy pair is interdigitated with dummies, the quad is in common centroid with dummies, and the four input capacitors (C_a and C_b of each side, two unit MIM capacitors each) form one common-centroid array inside a dummy ring. The leakage elements, the reset PMOS and the range switches of the two sides are interleaved in common centroid with end dummies.
+The drawn core measures 44.0 × 107.4 µm (4726.5 µm²). The Vy pair is interdigitated with dummies, the quad is in common centroid with dummies, and the four input capacitors (C_a and C_b of each side, two unit MIM capacitors each) form one common-centroid array inside a dummy ring. The leakage elements, the reset PMOS and the range switches of the two sides are interleaved in common centroid with end dummies.
 
 Pins
 ----

@@ -147,3 +147,51 @@ within 30 minutes at ss_cold and ff_hot on the extracted core, so
 ``release_gate_dc`` and ``release_thd_change`` had no value there. Settle is now
 released 1.2 us in, over four reset time constants at the slowest corner, and
 each record is 1.3 us long; the run finishes at every corner.
+
+The core redrawn for the bootstrapped leakage element
+-----------------------------------------------------
+
+The figures above belong to the drawing of commit a751ad3. The core was drawn
+again when the triode leakage chain gave way to the bootstrapped cut-off
+element (see the note on the leakage element), and the switched plates'
+nets are now named plate_p and plate_n. It measures 44.0 × 107.4 um
+(4726.5 um²). The two anti-series PMOS of each side are interleaved with the
+other side's in one row (dummy, a_p, b_n, a_n, b_p, dummy), each device in
+its own small n-well tied to its midpoint. The single-finger reset PMOS are
+mirrored about a shared stripe with end dummies, the range switches are
+interleaved in their rows with end dummies, the followers are one mirrored
+two-finger cell on the core's axis with end dummies, and the small MIMs of
+the two sides are placed side by side in the same orientation. The 0.5/13 um
+sinks of the followers are a mirrored pair without dummies, since each dummy
+would be another 13 um device.
+
+Extracted capacitance of the sensitive nets (Magic, capacitance only, sum of
+every capacitor on the net, from ``signoff run signoff/gilbert_core.toml
+--only drc,lvs,pex`` on the drawing of commit b2575d2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - p side
+     - n side
+     - Largest parts
+   * - gp, gn
+     - 42.91 fF
+     - 44.65 fF
+     - 19.1 and 18.1 fF to vss, 10.3 fF between them
+   * - leak_mid_p, leak_mid_n
+     - 7.31 fF
+     - 6.70 fF
+     - 2.7 and 2.4 fF to vss, 2.0 and 1.8 fF to their own gate node
+   * - leak_gate_p, leak_gate_n
+     - 5.59 fF
+     - 4.60 fF
+     - 2.3 and 1.6 fF to vss, 2.0 and 1.8 fF to their own midpoint
+   * - plate_p, plate_n
+     - 37.22 fF
+     - 38.48 fF
+     - 14.9 and 18.2 fF to their own vy line, 13.4 and 11.5 fF to vss
+
+Each midpoint carries two n-wells of 0.92 × 2.86 um (5.26 um² and 15.1 um of
+perimeter in all), whose capacitance to the substrate Magic does not extract.
