@@ -61,11 +61,20 @@ THD in the high range of −35.7 dBc against the specification's −34 dBc, and
 the weight linearity (0.09 %) and dynamic range (43.3 dB) hold there. The
 row stands in the pending list with its best figures.
 
-With the core drawn and extracted (the clean-clone CI run of commit
-a751ad3), the row gives −73.4 mV at ss_hot and 23.0 mV at ss_cold, both the
+On the first drawn core (the clean-clone CI run of commit a751ad3, core
+extracted), the row gave −73.4 mV at ss_hot and 23.0 mV at ss_cold, both the
 Vy pair's, and 42.9 mV at ff_hot, 88.7 mV at tt and 109.1 mV at ff_cold. The gates' wiring lowers the gate swing, so THD in the
 high range is −38.5 dBc at ss_hot there, and the weight linearity (0.18 %) and
 dynamic range (41.8 dB) still hold.
+
+On the present circuit the VBG replica's drain sits a diode drop below VBG,
+so the replica runs near the Vy pair's V_DS (design review case 20). That
+removed the drain-induced barrier lowering that had held the tail low, and the
+tail now stands 10 to 15 mV higher, which the Vy pair gives up. The sign-off
+run that the README names gives −96.2 mV at ss_hot and 2.49 mV at ss_cold, both the Vy pair's, and 41.8 mV at ff_hot, 77.5 mV at tt and 107 mV at ff_cold (core extracted). THD in the high range is
+−37.07 dBc at ss_hot, and weight linearity and dynamic range hold there.
+The row stands in the pending list as out of reach, with the three attempts
+above as its records (``doc/records/``).
 
 Dynamic range
 -------------
@@ -81,9 +90,15 @@ raised from 35 to 60 fF, which gave about 3.5 dB at ss_hot.
 At the crossings
 ----------------
 
-``make crossings`` runs ``operate`` at the six crossings as well (see the
-note on crossings). On the circuit of commit 43241a6, with the core extracted, the row is missed at
-two of them: by the Vy pair at ff 1.08 V 105 °C with best-case passives
+``make crossings`` runs ``operate`` at the seven crossings as well (see the
+note on crossings). On the present circuit (commit f278007, core extracted)
+the row is missed by the Vy pair at ss 1.08 V 105 °C with best-case passives
+(−62.5 mV) and at ff 1.08 V 105 °C with best-case passives (−32.4 mV), and by
+the quad at ff 1.32 V 105 °C with worst-case passives (−18.5 mV). THD, weight
+linearity and dynamic range hold at all three.
+
+The earlier run on the circuit of commit 43241a6, with the core extracted,
+missed the row at two of six crossings: by the Vy pair at ff 1.08 V 105 °C with best-case passives
 (−10.3 mV), for the reason above, and by the quad at ff 1.32 V 105 °C with
 worst-case passives (−17.0 mV), where the worst-case load resistors set the
 output common mode 0.318 V below the supply and give the largest swing,

@@ -4,9 +4,11 @@ Crossings
 The five corners of the specification pair slow devices with low supply and
 worst-case passives, and fast devices with high supply and best-case ones.
 ``make crossings`` runs the nine shortest benches of the whole circuit (tap,
-linearity, thd, bw, lf, noise, idd, cmfb, startup) at six more corners from
-a configuration of their own, ``signoff/crossings/crossings.toml``, which
-adds them to the project's configuration. Mismatch is left out there.
+linearity, thd, bw, lf, noise, idd, cmfb, startup), the operating point after
+data (operate) and the slow data (tone) at seven more corners from a
+configuration of their own, ``signoff/crossings/crossings.toml``, which adds
+them to the project's configuration. Mismatch is left out there. The seventh
+crossing, ss_lv_hot_bcs, was added with the bootstrapped leakage element.
 
 .. list-table::
    :header-rows: 1
@@ -46,6 +48,113 @@ adds them to the project's configuration. Mismatch is left out there.
      - 1.08 V
      - −40 °C
      - bcs
+   * - ss_lv_hot_bcs
+     - ss
+     - 1.08 V
+     - 105 °C
+     - bcs
+
+Results on the present circuit
+------------------------------
+
+The run below is ``make crossings JOBS=6`` on the circuit of commit f278007
+(the bootstrapped leakage element and the redrawn core), with the Gilbert core
+extracted; the sign-off run that the README names is on the same circuit.
+Every binding row of the specification holds at the seven crossings. Each
+row shows its worst figure over the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Where
+     - Limit
+   * - weight_linearity
+     - 0.829 %
+     - ss_hv_cold_wcs
+     - at most 1 %
+   * - thd_high
+     - −41.1 dBc
+     - ss_lv_hot_bcs
+     - at most −34 dBc
+   * - bandwidth
+     - 1.125 GHz
+     - ff_hv_hot_wcs
+     - at least 1 GHz
+   * - lf_corner
+     - 0.070 MHz
+     - ff_lv_hot_bcs
+     - at most 1 MHz
+   * - dynamic_range
+     - 40.16 dB
+     - ff_lv_hot_bcs
+     - at least 40 dB
+   * - supply_current
+     - 1.89 mA
+     - ff_hv_hot_wcs
+     - at most 2.0 mA
+   * - function, with tap_ctrl through ``d_cosim``
+     - 1.75 %
+     - ss_lv_hot_bcs
+     - at most 10 %
+   * - cmfb_stability
+     - 56.3°
+     - ss_hv_cold_wcs
+     - at least 45°
+   * - startup
+     - 0.33 us
+     - ff_lv_hot_bcs
+     - at most 10 us
+   * - bleed_current
+     - 196 uA
+     - ss_lv_hot_bcs
+     - at least 100 uA
+   * - cmfb_loop_gain
+     - 17.3 dB
+     - ss_lv_hot_bcs
+     - at least 20 dB: missed
+   * - gate_cm_after_data
+     - −2.72 mV
+     - ss_lv_cold_bcs
+     - within ±10 mV
+   * - gate_cm_slow_data
+     - −1.21 mV
+     - ss_lv_cold_bcs
+     - within ±10 mV
+   * - tail_vds_after_data
+     - 84.0 mV
+     - ss_lv_cold_bcs
+     - at least 70 mV
+   * - bleed_after_data
+     - 195 uA
+     - ss_lv_hot_bcs
+     - at least 100 uA
+   * - tail_current
+     - 1.337 and 1.694 mA
+     - ss_lv_cold_bcs, ff_hv_hot_wcs
+     - 1.367 to 1.671 mA: missed
+   * - core_headroom
+     - −62.5 mV (Vy pair)
+     - ss_lv_hot_bcs
+     - at least 30 mV: missed
+
+The drift rows hold everywhere (at most 0.053 mV a window for the gates,
+0.025 mV for the tail and 0.021 uA for the bleed).
+
+Three project rows are missed, and ``signoff/pending`` lists each with this
+run:
+
+- ``tail_current`` at ss_lv_cold_bcs (1.337 mA), ss_lv_hot_bcs (1.354 mA) and
+  ff_hv_hot_wcs (1.694 mA). The tail's V_DS is the replica's 37.5 uA through
+  an rppd, so best-case resistors lower it and worst-case ones raise it, and
+  near 0.11 V the tail's current moves about 2.5 % for each 10 mV. The five
+  corners pair the slow devices with worst-case resistors, which partly
+  cancels this, and the crossings do not.
+- ``cmfb_loop_gain`` at ss_lv_hot_bcs, 17.3 dB (phase margin 78.8°). The
+  crossing is new, and the common-mode loop was not changed for it.
+- ``core_headroom`` at ss_lv_hot_bcs (−62.5 mV), ff_lv_hot_bcs (−32.4 mV) and
+  ff_hv_hot_wcs (−18.5 mV), for the reasons given below for the earlier runs.
 
 Results on the schematic
 ------------------------

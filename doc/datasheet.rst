@@ -125,7 +125,7 @@ The five corners of the specification are tt (1.2 V, 27 °C, typical passives), 
 Typical curves
 --------------
 
-Each plot is made by ``make plots`` (``doc/plots.py``) from the same sign-off run, apart from the transistor points of THD against amplitude. Those come from ``make records`` at the typical corner, run in a clean clone of commit a22724e, whose circuit, fixture and THD deck equal those of the sign-off run's commit.
+Each plot is made by ``make plots`` (``doc/plots.py``) from the sign-off run of the clean-clone CI run of commit a0347ef, apart from the transistor points of THD against amplitude. Those come from ``make records`` at the typical corner, run on the same circuit with the core extracted.
 
 .. image:: datasheet_gain.png
    :alt: data gain against weight at 100 MHz, model and extracted transistors

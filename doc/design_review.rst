@@ -243,7 +243,7 @@ Cases from the review of the landed tap
        change (cases 23 to 25).
      - ``lf`` (gate_offset, lf_corner), ``operate`` (gate_cm_after_data at
        100 MHz) and ``tone`` (gate_cm_slow_data at 3 and 10 MHz) at every
-       corner: {CASE18}
+       corner: gate_offset −0.184 to −0.0327 mV, lf_corner 0.0547 to 0.0689 MHz, gate_cm_after_data −2.79 to −1.52 mV and gate_cm_slow_data −1.21 to −0.865 mV in the sign-off run that the README names (core extracted).
    * - 19
      - ``operate`` read its windows about one time constant after release,
        so its rows were not settled figures.
@@ -254,7 +254,7 @@ Cases from the review of the landed tap
        windows. Rows ``gate_cm_drift``, ``tail_drift`` and ``bleed_drift``
        fail while they still move. The crossing ss 1.08 V 105 °C with
        best-case passives was added.
-     - {CASE19}
+     - Rows ``gate_cm_drift``, ``tail_drift`` and ``bleed_drift`` at the five corners: at most 0.017 mV, 0.013 mV and 0.015 uA a window in the sign-off run that the README names; the new crossing is in the note on crossings.
    * - 20
      - The tail sat 32 mV under its V_DSsat at tt, and the VBG replica ran at
        V_DS ≈ V_GS while the Vy pair ran at 0.26 to 0.36 V, so the tail's
@@ -265,7 +265,7 @@ Cases from the review of the landed tap
        quad's V_GS does. ``operate`` prints the tail's margin and current,
        and row ``tail_current`` holds the current within ±10 % of its tt
        figure. The replica does not copy the quad itself (case 24).
-     - {CASE20}
+     - ``operate`` gives the tail's V_DS − V_DSsat from −61.2 mV (ss_hot) to 22.1 mV (ff_cold), and row ``tail_current`` 1.377 to 1.645 mA against 1.367 to 1.671 mA, in the sign-off run that the README names. The row is missed at three crossings (case 24).
    * - 21
      - The leakage elements, reset PMOS and range switches were drawn as a
        left half and its mirror, without end dummies.
@@ -275,14 +275,14 @@ Cases from the review of the landed tap
        stripe for the single-finger reset PMOS), with end dummies; the small
        MIMs are placed as matched pairs. README and datasheet corrected.
      - DRC and LVS of the core in ``signoff run signoff/gilbert_core.toml``;
-       row ``weight_offset``: {CASE21}
+       row ``weight_offset``: DRC zero errors and LVS matched; weight offset −1.91 to 1.78 % (mean ± 3σ of 50 samples) in the sign-off run that the README names.
    * - 22
      - ``core_bw`` drove the drawn core from ideal stand-ins at a bias the
        circuit never has.
      - Medium
      - ``core_bw`` drives the core from the bias generator, tail mirror,
        loads and CMFB schematics, wired as the top level wires them.
-     - Row ``core_bandwidth``: {CASE22}
+     - Row ``core_bandwidth``: core_bandwidth at worst 1.077 GHz (ss_hot, low range) in the sign-off run that the README names.
    * - —
      - Proposed: fold the data stage to free the stack under the quad.
      - —
@@ -327,7 +327,7 @@ run mismatch samples.
        every frequency. The midpoint's MIMs were resized to put it at half of
        the gate's swing with the wells' capacitance counted. A full-scale
        tone at 3 and 10 MHz was added as the ``tone`` bench.
-     - Rows ``gate_cm_slow_data`` and ``gate_cm_slow_drift``: {CASE23}
+     - Rows ``gate_cm_slow_data`` and ``gate_cm_slow_drift``: −1.21 to −0.865 mV and at most 0.051 mV of drift at the five corners in the sign-off run that the README names (core extracted), and at worst −1.21 mV at the seven crossings (see the note on crossings).
    * - 24
      - The level-shifted replica matched the Vy pair's V_DS only at tt and
        drifted ±0.17 V from it at the other corners, so the tail spread from
@@ -341,10 +341,10 @@ run mismatch samples.
        a level shift above VBG leaves no room under the 1.08 V supply. The
        row ``tail_current`` is missed at the crossing ss 1.08 V 105 °C with
        best-case passives and stands in the pending list.
-     - Row ``tail_current``: {CASE24}
+     - Row ``tail_current``: 1.377 to 1.645 mA at the five corners in the sign-off run that the README names; missed at three crossings.
    * - 25
      - The drawn core still held the six-PMOS chain and no VLK, so every
        extracted row would fail.
      - High
      - The core was drawn again with the new element.
-     - DRC and LVS of the core: {CASE25}
+     - DRC and LVS of the core: DRC zero errors and LVS matched in ``signoff run signoff/gilbert_core.toml``, which ends SIGNOFF PASS in the sign-off run that the README names.

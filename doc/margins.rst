@@ -97,6 +97,12 @@ quad's overdrive, and meets the THD aim, but misses both the bandwidth and the
 dynamic-range aims and leaves 5 % of the supply limit. Attempt 5 sits between
 the starting point and attempt 3.
 
+With the core extracted, the sign-off run that the README names gives
+1.074 GHz at ss_hot, 40.40 dB at ff_hot, −37.07 dBc at ss_hot and 0.867 % at
+ss_cold (0.901 % in the worst of its 10 mismatch samples at ss_cold), so the
+THD and linearity aims are met at the five corners and the bandwidth and
+dynamic-range aims are not. The pending list carries these figures.
+
 Why the aims are out of reach here
 ----------------------------------
 

@@ -5,9 +5,18 @@ The sign-off run takes the weight offset with 50 mismatch samples at tt and
 the project rows of THD and weight linearity with 10 samples at ss_cold.
 ``make mismatch`` runs more samples outside CI, with the Gilbert core
 extracted from its layout and the other blocks as schematics, with the
-fixed seeds of ``signoff sim``. The run below is ``make mismatch JOBS=3`` on
-the circuit, benches and drawing of commit 43241a6, the circuit of the
-sign-off run that the README names.
+fixed seeds of ``signoff sim``.
+
+On the present circuit (the bootstrapped leakage element and the redrawn
+core, commit 5ecc61b), ``make mismatch JOBS=2`` gave a weight offset of −1.77
+to 1.66 % (mean ± 3σ of 200 samples at tt) against the specification's ±3 %.
+Its linearity run at ss_cold was stopped after 22 of its 30 samples, to free
+the machine for the sign-off run: those samples and the run without mismatch
+gave 0.862 to 0.935 % of weight linearity (at most 1 %), so the worst sample
+keeps 0.065 %. The THD run at ss_cold was not made on this circuit.
+
+The table below is ``make mismatch JOBS=3`` on the earlier circuit, benches
+and drawing of commit 43241a6, with the triode leakage chain.
 
 .. list-table::
    :header-rows: 1

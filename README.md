@@ -24,21 +24,64 @@ Each gate finds its DC level at vbg through a cut-off leakage element: two PMOS 
 
 ## Results
 
-Every figure in this README comes from one run, the sign-off run (`make test`) of the clean-clone CI run of commit {RUN}, with ../shared beside the clone and an empty HOME. It took {MINUTES} minutes and exited 0. The five corners are those of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. "Core extracted" means the Gilbert core extracted from its layout with the other four blocks as schematics; the model, logic and routed rows say so.
+Every figure in this README comes from one run, the sign-off run (`make test`) of the clean-clone CI run of commit a0347ef, with ../shared beside the clone and an empty HOME. It took 30 minutes and exited 0. The five corners are those of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. "Core extracted" means the Gilbert core extracted from its layout with the other four blocks as schematics; the model, logic and routed rows say so.
 
-{SPEC_TABLE}
+| Row | Limit | Worst figure | Where | View | Status |
+|---|---|---|---|---|---|
+| weight_linearity, low range | at most 1 % | 0.8671 % | ss_cold | core extracted | met |
+| thd_high | at most −34 dBc | −37.07 dBc | ss_hot | core extracted | met |
+| thd_low_stretch (stretch) | at most −46 dBc | −36.94 dBc | ss_hot | core extracted | missed, gates nothing |
+| bandwidth, each range | at least 1 GHz | 1.074 GHz | ss_hot | core extracted | met |
+| bandwidth_stretch (stretch) | at least 2 GHz | 1.074 GHz | ss_hot | core extracted | missed, gates nothing |
+| lf_corner, each range | at most 1 MHz | 0.0689 MHz | ss_cold | core extracted | met |
+| weight_offset, mean ± 3σ of 50 samples | within ±3 % | −1.906 to 1.784 % | tt, 3sigma of 50 samples | core extracted | met |
+| dynamic_range, each range (estimate from .noise) | at least 40 dB | 40.4 dB | ff_hot | core extracted | met |
+| supply_current | at most 2 mA | 1.701 mA | tt | core extracted | met |
+| function_tt, tap error from k·x·y, range and settle from tap_ctrl | at most 10 % | 1.239 % | tt | core extracted, sequencer in Icarus | met |
+| function, the same at every corner | at most 10 % | 2.192 % | ss_hot | core extracted, sequencer in Icarus | met |
+| cmfb_stability, phase margin | at least 45° | 58.23° | ss_cold | core extracted | met |
+| startup | at most 10 us | 0.2938 us | ff_hot | core extracted | met |
+| model_thd, model less transistors, high-range THD | within ±2 dB | −0.8688 dB | tt | model against core extracted | met |
+| logic_bench, testbench failures | at most 0 | 0 | one run | logic | met |
+| logic_reset, outputs unknown after reset | at most 0 | 0 | one run | logic | met |
+| flow_setup, slow corner with 5 % derate | at least 0 ns | 4.22 ns | one run | routed | met |
+| flow_hold, fast corner with 5 % derate | at least 0 ns | 0.1226 ns | one run | routed | met |
+| flow_violations | at most 0 | 0 | one run | routed | met |
 
 The project's own rows, from the design reviews (see the design review under `doc/`), come from the same run:
 
-{PROJECT_TABLE}
+| Project row | Limit | Worst figure | Where | View | Status |
+|---|---|---|---|---|---|
+| gate_offset, each gate from vbg | within ±10 mV | −0.1842 mV | ff_hot | core extracted | met |
+| gate_release, gates from vbg when settle falls | within ±2 mV | −0.01996 mV | ff_hot | core extracted | met |
+| release_gate_dc, release under full-scale data | within ±2 mV | −1.496 mV | ff_cold | core extracted | met |
+| release_thd_change, THD after release against an undisturbed run | within ±1 dB | 0.07154 dB | ss_cold | core extracted | met |
+| reset_time_constant | 0.1 to 0.3 us | 0.1245 us | ff_cold | core extracted | met |
+| vbg_before_release | at most 2.3 us | 0.009447 us | ss_cold | core extracted | met |
+| bleed_current, each side | at least 100 uA | 225.1 uA | ss_hot | core extracted | met |
+| cmfb_loop_gain | at least 20 dB | 22.56 dB | ff_hot | core extracted | met |
+| cmfb_loop_gain_ff_low_vdd, ff 105 °C bcs at 1.08 V | at least 20 dB | 20.83 dB | ff_hot vdd=1.08 | core extracted | met |
+| core_headroom, V_DS − V_DSsat sample by sample in operation | at least 30 mV | −96.22 mV | ss_hot | core extracted | missed, pending |
+| gate_cm_after_data, gates from vbg after 6 us of 100 MHz data | within ±10 mV | −2.788 mV | ff_cold | core extracted | met |
+| tail_vds_after_data | at least 70 mV | 99.12 mV | ss_cold | core extracted | met |
+| bleed_after_data, each side | at least 100 uA | 222.8 uA | ss_hot | core extracted | met |
+| gate_cm_slow_data, gates from vbg after 8 us of 3 and 10 MHz data | within ±10 mV | −1.215 mV | ff_cold | core extracted | met |
+| gate_cm_slow_drift, last window less the one before | within ±0.2 mV | −0.05146 mV | tt | core extracted | met |
+| tail_current, after data, within ±10 % of tt | 1.367 to 1.671 mA | 1.377 mA | ss_cold | core extracted | met |
+| gate_cm_drift, operate's last window less the one before | within ±0.1 mV | −0.01692 mV | tt | core extracted | met |
+| tail_drift, the same for the tail voltage | within ±0.1 mV | −0.0135 mV | tt | core extracted | met |
+| bleed_drift, the same for the bleed current | within ±1 uA | −0.0148 uA | tt | core extracted | met |
+| model_thd_every_corner, model less transistors | within ±2 dB | −1.509 dB | ff_hot | model against core extracted | met |
+| thd_high_mismatch_ss_cold, 10 samples | at most −34 dBc | −42.88 dBc | ss_cold sample 10 | core extracted | met |
+| weight_linearity_mismatch_ss_cold, 10 samples | at most 1 % | 0.9005 % | ss_cold sample 1 | core extracted | met |
 
-The core's own configuration (`signoff/gilbert_core.toml`) in the same run ends SIGNOFF PASS: DRC with zero errors, LVS matched, and the core's bandwidth {CORE_BW}, with the core driven from the bias generator, tail mirror, loads and CMFB schematics. The core measures 44.0 × 107.4 µm (4726.5 µm²). The project's own rule script (`make rules`) finds no LU.b and no wide-metal spacing violation on it.
+The core's own configuration (`signoff/gilbert_core.toml`) in the same run ends SIGNOFF PASS: DRC with zero errors, LVS matched, and the core's bandwidth 1.077 GHz at worst (ss_hot, low range; at least 1 GHz), with the core driven from the bias generator, tail mirror, loads and CMFB schematics. The core measures 44.0 × 107.4 µm (4726.5 µm²). The project's own rule script (`make rules`) finds no LU.b and no wide-metal spacing violation on it.
 
 Four planted faults are caught in the same run. The range inverter driving the wrong switch gates (in the schematic and the drawing) fails dynamic_range. Two crossed quad drains in the drawing fail LVS. Load resistors drawn four squares long, where two are meant, fail bandwidth and move the model's fitted k and output pole (see the note on the behavioural model). A count register in tap_ctrl sized for the short counts, so that settle is released after a fraction of its time, fails logic_bench.
 
 The whole circuit's run ends SIGNOFF OPEN, so it is not signed off: core_headroom is missed and stands in `signoff/pending`, which CI prints, as out of reach with its three recorded attempts (see the note on core headroom). At ss_hot the Vy pair works partly in triode at the data peaks, and THD, weight linearity and dynamic range hold there. The stretch rows and the margins that the next blocks' drawing needs (bandwidth 1.2 GHz and dynamic range 42 dB at every corner) are not reached; `signoff/pending` lists them with their best figures, and the note on margins records five attempts. The flow's DRC leaves out the kit's global density rules, which apply to a whole chip after fill and not to a block of about 100 µm; that is the only check left out of flow_violations.
 
-Outside CI, {OUTSIDE}
+Outside CI, on the same circuit (see the notes on crossings and mismatch under `doc/`): `make crossings` ran eleven benches at seven crossings of process, supply, temperature and passives with the core extracted, and every binding row of the specification holds there (dynamic range 40.16 dB at ff 1.08 V 105 °C with best-case passives, the least margin). Three project rows are missed at crossings and stand in `signoff/pending`: tail_current at three of them (the tail's V_DS follows the replica resistor's corner), cmfb_loop_gain at the new crossing ss 1.08 V 105 °C with best-case passives (17.3 dB), and core_headroom. `make mismatch` gave a weight offset of −1.77 to 1.66 % (mean ± 3σ of 200 samples); its weight-linearity run at ss_cold was stopped after 22 of 30 samples (0.862 to 0.935 %), and its THD run was not made on this circuit. The margins that the remaining blocks' drawing needs were sought in five attempts on the schematic, none of which reached both the bandwidth and the dynamic-range aims (see the note on margins).
 
 ## Commands
 
