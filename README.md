@@ -18,7 +18,7 @@ tubular-tap is the tap-weight multiplier of the adaptive feed-forward equalizer 
  vss ──┴─────────────────────────────────────────────────────────┘
 ```
 
-Each gate finds its DC level at vbg through a cut-off leakage element: two PMOS in anti-series in weak inversion, whose V_SG comes from a source follower biased from the tail mirror, with their midpoint and gates bootstrapped to half of the gate's swing so that the element does not rectify the data (see the note on the leakage element). The Gilbert core is drawn (`layout/gilbert_core.py`), with its input capacitors, quad and Vy pair in common centroid and its leakage elements, reset PMOS and range switches interleaved as pairs with end dummies. Every row below runs with the core extracted; the bias generator, tail mirror, loads and CMFB are not drawn yet and run as schematics with the top level's wire loads.
+Each gate finds its DC level at vbg through a cut-off leakage element: two PMOS in anti-series in weak inversion, whose V_SG comes from a source follower biased from the tail mirror, with their midpoint and gates bootstrapped to half of the gate's swing so that the element does not rectify the data (see the note on the leakage element). The Gilbert core is drawn (`layout/gilbert_core.py`), with its input capacitors and quad in common centroid, its Vy pair interdigitated, and the p and n copies of its leakage elements, reset PMOS and range switches interleaved or mirrored in one row with end dummies (see the note on the drawn core). Every row below runs with the core extracted; the bias generator, tail mirror, loads and CMFB are not drawn yet and run as schematics with the top level's wire loads.
 
 ![The drawn Gilbert core](doc/gilbert_core.png)
 
