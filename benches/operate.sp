@@ -4,8 +4,8 @@ tubular-tap operating point after 6 us of full-scale data at full weight, each r
 .option method=gear reltol=1e-4
 
 * settle is released from the start, so the gates begin at their operating point and find their
-* own mean under the data. 6 us is three time constants of the gates at the slowest corner, and
-* the drift between the last two windows shows what is still to come.
+* own mean under the data. 6 us is about two time constants of the gates at the slowest corner,
+* and the drift between the last two windows shows what is still to come.
 .param high=0
 .param amplitude={0.125*(1+high)}
 vsupply vdd 0 {vdd}

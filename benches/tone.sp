@@ -3,8 +3,8 @@ tubular-tap gates' common mode under slow full-scale data, high range
 .include fixture.spice
 .option method=gear reltol=1e-4
 
-* settle is released from the start, as in operate; 3 and 10 mhz lie below the
-* follower's and the midpoint's own corners, where the leakage element is most exposed
+* settle is released from the start, as in operate. 3 and 10 mhz lie below the follower's
+* corner and about the midpoint's, where the leakage element is most exposed
 .param frequency=3meg
 vsupply vdd 0 {vdd}
 vrange range_drive 0 {vdd}

@@ -10,8 +10,9 @@ is the midpoint and whose source drives the devices' gates. A 0.5/13 um output
 of the tail mirror sinks about 0.1 uA from it, so the devices' current follows
 that bias current. The follower's threshold, raised by its body effect, moves
 with the PMOS threshold over the corners, and each device carries 6.5 to 11.8 nA
-at the five corners (operating point, schematic, a copy of the device driven
-by the midpoint's and gates' voltages).
+at the five corners (operating point on the schematic, read from a copy of the
+device driven by the midpoint's and gates' voltages, ngspice run directly
+outside the project's benches).
 
 Operation
 ---------
@@ -21,7 +22,8 @@ is odd in v. The element carries the Vy pair's gate current (at most about
 23 pA, at ff_hot) with a drop of about 0.2 mV, and it saturates at I_x, two
 decades above that current. Its conductance and the gate's 0.23 pF set the
 low-frequency corner of the data path, 68 to 85 kHz over the five corners
-(``lf``, schematic).
+(``lf`` on the schematic of the circuit of commit b2575d2) and 55 to 69 kHz
+with the core extracted (the sign-off run that the README names).
 
 The data swing at the gate is fast against the devices' own time constant, so
 the midpoint cannot follow it through the devices. If the midpoint and the

@@ -24,7 +24,7 @@ Each gate finds its DC level at vbg through a cut-off leakage element: two PMOS 
 
 ## Results
 
-Every figure in this README comes from one run, the sign-off run (`make test`) of the clean-clone CI run of commit a0347ef, with ../shared beside the clone and an empty HOME. It took 30 minutes and exited 0. The five corners are those of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. "Core extracted" means the Gilbert core extracted from its layout with the other four blocks as schematics; the model, logic and routed rows say so.
+Every figure in this README comes from one run, the sign-off run (`make test`) of the clean-clone CI run of commit a0347ef, with ../shared beside the clone and an empty HOME. It took 30 minutes 26 seconds and exited 0. A later clean-clone CI run of commit 4b2d9a1, which changes only documents and the datasheet's generated tables and plots, took 29 minutes 19 seconds, exited 0 and gave the same figure in every row. The five corners are those of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. "Core extracted" means the Gilbert core extracted from its layout with the other four blocks as schematics; the model, logic and routed rows say so.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
