@@ -2,7 +2,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GDS := build/gds/gilbert_core.gds
+BLOCKS := gilbert_core bias_gen tail_mirror load cmfb
+GDS := $(BLOCKS:%=build/gds/%.gds)
+MACRO := build/gds/tubular_tap.gds
+LEF := build/views/tubular_tap.lef
 SEQUENCER := build/rtl/tap_ctrl.vvp
 # ngspice runs at once in the targets outside CI
 JOBS ?= 6
@@ -12,17 +15,38 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: test extractors layout rtl rules signoff pending tap logic flow records model model-records plots lock crossings mismatch quad
+.PHONY: test extractors layout views rtl rules signoff pending tap logic flow records model model-records plots lock crossings mismatch quad layout-png wiring
 
-test: extractors layout rtl rules signoff pending
+test: layout views extractors rtl rules signoff pending
 
 extractors:
 	$(PYTHON) -m pytest -q tests
 
-layout: $(GDS)
+layout: $(GDS) $(MACRO)
 
-$(GDS): layout/gilbert_core.py
-	$(KLAYOUT_PYTHON) layout/gilbert_core.py
+build/gds/%.gds: layout/%.py layout/draw.py
+	$(KLAYOUT_PYTHON) $<
+
+$(MACRO): layout/tubular_tap.py $(GDS)
+	$(KLAYOUT_PYTHON) layout/tubular_tap.py
+
+# the macro's pin-only lef abstract, from its gds
+views: $(LEF)
+
+$(LEF): $(MACRO) layout/views.tcl
+	@mkdir -p build/views
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/views.tcl > build/views/magic.log 2>&1 || { cat build/views/magic.log; exit 1; }
+	@test -s $(LEF) || { cat build/views/magic.log; echo "no lef written"; exit 1; }
+
+# the wire loads between the blocks for the schematic top level, from the extracted macro and blocks
+wiring: $(GDS) $(MACRO)
+	@set -e; for config in $(BLOCKS) tubular_tap_macro; do signoff extract signoff/$$config.toml; done
+	$(PYTHON) layout/wiring.py
+
+# the pngs of the drawn core and of the macro, for the readme
+layout-png: $(GDS) $(MACRO)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py gilbert_core
+	$(KLAYOUT_PYTHON) layout/plot_layout.py tubular_tap
 
 # tap_ctrl for the d_cosim instance of the whole-circuit bench
 rtl: $(SEQUENCER)
@@ -31,10 +55,10 @@ $(SEQUENCER): rtl/tap_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/tap_ctrl.sv
 
-rules: $(GDS)
-	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
+rules: $(GDS) $(MACRO)
+	@set -e; for gds in $(GDS) $(MACRO); do $(KLAYOUT_PYTHON) layout/rules.py $$gds; done
 
-signoff: $(GDS) $(SEQUENCER)
+signoff: $(GDS) $(MACRO) $(LEF) $(SEQUENCER)
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 pending:

@@ -1,6 +1,8 @@
 tubular-tap common-mode loop gain, broken at vbleed
 .include ../design/tubular_tap.spice
+.include ../design/tubular_tap_wiring.spice
 .option method=gear reltol=1e-4
+.include shadows.spice
 
 vsupply vdd 0 {vdd}
 
@@ -10,11 +12,11 @@ xbias vdd 0 ibias icm vbg vgc vcmref bias_gen
 xmirror iref tail ota_tail ibias icm 0 tail_mirror
 xload vdd outp outn vbleed_load load
 xcmfb vdd 0 outp outn vcmref vbleed_ota ota_tail cmfb
-xw_tail tail 0 cparasitic c=8f
-xw_vbg vbg 0 cparasitic c=10f
-xw_vgc vgc 0 cparasitic c=10f
-xw_vbleed vbleed_load 0 cparasitic c=5f
-xw_ota_tail ota_tail 0 cparasitic c=5f
+xwiring tail vbg vgc vbleed_load ota_tail outp outn vcmref ibias icm iref 0 tubular_tap_wiring
+
+* the bleed currents from copies of the bleed sources at their own node voltages
+xbleed_copy_p outp vbleed_load vdd shadow_bleed
+xbleed_copy_n outn vbleed_load vdd shadow_bleed
 
 * loop break, series voltage and shunt current injection
 vinj vbleed_load vbleed_ota dc 0 ac 0
@@ -42,8 +44,8 @@ cloadn outn 0 100f
 .control
 * bias of the loop
 op
-let bleed_p = abs(@n.xload.xmb_p.nsg13_lv_pmos[ids])*1e6
-let bleed_n = abs(@n.xload.xmb_n.nsg13_lv_pmos[ids])*1e6
+let bleed_p = abs(@n.xbleed_copy_p.xcopy.xm.nsg13_lv_pmos[ids])*1e6
+let bleed_n = abs(@n.xbleed_copy_n.xcopy.xm.nsg13_lv_pmos[ids])*1e6
 let vbleed_to_vss = v(vbleed_ota)
 let vbleed_to_vdd = v(vdd) - v(vbleed_ota)
 let outcm_to_vcmref = ((v(outp) + v(outn))/2 - v(vcmref))*1e3

@@ -3,6 +3,7 @@ gilbert core bandwidth of each range, fed by the schematics of its neighbours
 .include ../design/tail_mirror.spice
 .include ../design/load.spice
 .include ../design/cmfb.spice
+.include ../design/tubular_tap_wiring.spice
 .option method=gear reltol=1e-4
 
 .param high=0
@@ -14,13 +15,7 @@ xbias vdd 0 ibias icm vbg vgc vcmref bias_gen
 xmirror iref tail ota_tail ibias icm 0 tail_mirror
 xload vdd outp outn vbleed load
 xcmfb vdd 0 outp outn vcmref vbleed ota_tail cmfb
-xw_tail tail 0 cparasitic c=8f
-xw_outp outp 0 cparasitic c=8f
-xw_outn outn 0 cparasitic c=8f
-xw_vbg vbg 0 cparasitic c=10f
-xw_vgc vgc 0 cparasitic c=10f
-xw_vbleed vbleed 0 cparasitic c=5f
-xw_ota_tail ota_tail 0 cparasitic c=5f
+xwiring tail vbg vgc vbleed ota_tail outp outn vcmref ibias icm iref 0 tubular_tap_wiring
 
 * reference current with its shunt
 iref vdd iref 50u

@@ -1,18 +1,4 @@
-* sources through 50 ohm a side, control pins through 200 ohm
-ryp yps vyp 50
-ryn yns vyn 50
-rxp xps vxp 50
-rxn xns vxn 50
-rrange range_drive range 200
-rsettle settle_drive settle 200
-
-* reference current with its shunt
-iref vdd iref 50u
-rref vdd iref 10meg
-cref vdd iref 0.5p
-
-* next-stage load
-cloadp outp 0 100f
-cloadn outn 0 100f
-
-x1 vdd 0 vyp vyn vxp vxn outp outn range settle iref tubular_tap
+* the tap on the bench's sources and loads, with the wiring between its blocks
+.include pins.spice
+.include ../design/tubular_tap_wiring.spice
+xwiring x1.tail x1.vbg x1.vgc x1.vbleed x1.ota_tail outp outn x1.vcmref x1.ibias x1.icm iref 0 tubular_tap_wiring

@@ -4,7 +4,7 @@ tubular-tap operating point after 6 us of full-scale data at full weight, each r
 .option method=gear reltol=1e-4
 
 * settle is released from the start, so the gates begin at their operating point and find their
-* own mean under the data. 6 us is about two time constants of the gates at the slowest corner,
+* own mean under the data. 6 us is nearly two time constants of the gates at the slowest corner,
 * and the drift between the last two windows shows what is still to come.
 .param high=0
 .param amplitude={0.125*(1+high)}
@@ -17,21 +17,18 @@ vyns yns 0 sin({vdd-0.3} {-amplitude} 100meg)
 vxps xps 0 {vdd-0.1+0.075}
 vxns xns 0 {vdd-0.1-0.075}
 
-* shadow devices: one finger of each core device, driven through vcvs by the core's own node
-* voltages, so their v_dssat follows the core device sample by sample without naming it
-* (a drawn core's extracted netlist renumbers its devices)
-.subckt shadow d g s wf=1u lf=0.13u
-ed dd 0 d 0 1
-eg gg 0 g 0 1
-es ss 0 s 0 1
-xm dd gg ss 0 sg13_lv_nmos w={wf} l={lf}
-.ends shadow
-xsh1 x1.xcore.qp x1.xcore.gp x1.tail shadow wf=1u lf=0.13u
-xsh2 x1.xcore.qn x1.xcore.gn x1.tail shadow wf=1u lf=0.13u
-xsh3 outn vxp x1.xcore.qp shadow wf=5u lf=1.2u
-xsh4 outp vxn x1.xcore.qp shadow wf=5u lf=1.2u
-xsh5 outn vxn x1.xcore.qn shadow wf=5u lf=1.2u
-xsh6 outp vxp x1.xcore.qn shadow wf=5u lf=1.2u
+* shadow devices: one finger of each core device, and copies of the tail mirror's output and of
+* the bleed sources, each driven by the drawn device's own node voltages
+.include shadows.spice
+xsh1 x1.xcore.qp x1.xcore.gp x1.tail shadow_n wf=2u lf=0.13u
+xsh2 x1.xcore.qn x1.xcore.gn x1.tail shadow_n wf=2u lf=0.13u
+xsh3 outn vxp x1.xcore.qp shadow_n wf=5u lf=1.2u
+xsh4 outp vxn x1.xcore.qp shadow_n wf=5u lf=1.2u
+xsh5 outn vxn x1.xcore.qn shadow_n wf=5u lf=1.2u
+xsh6 outp vxp x1.xcore.qn shadow_n wf=5u lf=1.2u
+xtail_copy x1.tail iref shadow_tail
+xbleed_copy_p outp x1.vbleed vdd shadow_bleed
+xbleed_copy_n outn x1.vbleed vdd shadow_bleed
 
 * figures come from the last 200 ns window (twenty data periods), drifts from the last window
 * less the one before
@@ -42,8 +39,8 @@ foreach level 0 1
   save v(outp) v(outn) v(x1.tail) v(x1.vbg) v(x1.xcore.gp) v(x1.xcore.gn) v(x1.xcore.qp) v(x1.xcore.qn) v(vxp) v(vxn)
   save @n.xsh1.xm.nsg13_lv_nmos[vdss] @n.xsh2.xm.nsg13_lv_nmos[vdss] @n.xsh3.xm.nsg13_lv_nmos[vdss]
   save @n.xsh4.xm.nsg13_lv_nmos[vdss] @n.xsh5.xm.nsg13_lv_nmos[vdss] @n.xsh6.xm.nsg13_lv_nmos[vdss]
-  save @n.x1.xload.xmb_p.nsg13_lv_pmos[ids] @n.x1.xload.xmb_n.nsg13_lv_pmos[ids]
-  save @n.x1.xmirror.xm_tail.nsg13_lv_nmos[vdss] @n.x1.xmirror.xm_tail.nsg13_lv_nmos[ids]
+  save @n.xbleed_copy_p.xcopy.xm.nsg13_lv_pmos[ids] @n.xbleed_copy_n.xcopy.xm.nsg13_lv_pmos[ids]
+  save @n.xtail_copy.xcopy.xm.nsg13_lv_nmos[vdss] @n.xtail_copy.xcopy.xm.nsg13_lv_nmos[ids]
   tran 0.5n 6u 5.6u
 
   * core headroom
@@ -63,8 +60,8 @@ foreach level 0 1
 
   * tail
   let tail_mv = tail*1e3
-  let tail_margin = (tail - @n.x1.xmirror.xm_tail.nsg13_lv_nmos[vdss])*1e3
-  let tail_current = @n.x1.xmirror.xm_tail.nsg13_lv_nmos[ids]*1e3
+  let tail_margin = (tail - @n.xtail_copy.xcopy.xm.nsg13_lv_nmos[vdss])*1e3
+  let tail_current = @n.xtail_copy.xcopy.xm.nsg13_lv_nmos[ids]*1e3
   meas tran tail_vds_previous_mv avg tail_mv from=5.6u to=5.8u
   meas tran tail_vds_mv avg tail_mv from=5.8u to=6u
   meas tran tail_margin_mv min tail_margin from=5.8u to=6u
@@ -80,8 +77,8 @@ foreach level 0 1
   echo "gate_cm_drift_mv = $&gate_cm_drift_mv"
 
   * bleed current, each side
-  let bleed_p = @n.x1.xload.xmb_p.nsg13_lv_pmos[ids]*1e6
-  let bleed_n = @n.x1.xload.xmb_n.nsg13_lv_pmos[ids]*1e6
+  let bleed_p = @n.xbleed_copy_p.xcopy.xm.nsg13_lv_pmos[ids]*1e6
+  let bleed_n = @n.xbleed_copy_n.xcopy.xm.nsg13_lv_pmos[ids]*1e6
   meas tran bleed_p_previous_ua avg bleed_p from=5.6u to=5.8u
   meas tran bleed_n_previous_ua avg bleed_n from=5.6u to=5.8u
   meas tran bleed_p_ua avg bleed_p from=5.8u to=6u

@@ -2,6 +2,7 @@ tubular-tap start-up from a supply ramp, gates starting at 0 v and at vdd
 .include ../design/tubular_tap.spice
 .include fixture.spice
 .option method=gear reltol=1e-4
+.include shadows.spice
 
 .param gate_start=0
 vsupply vdd 0 pwl(0 0 1u {vdd})
@@ -14,17 +15,20 @@ vyns yns 0 pwl(0 0 1u {vdd-0.3})
 vxps xps 0 pwl(0 0 1u {vdd-0.1})
 vxns xns 0 pwl(0 0 1u {vdd-0.1})
 
+* the tail current from a copy of the mirror's output at its own node voltages
+xtail_copy x1.tail iref shadow_tail
+
 .ic v(x1.xcore.gp)={gate_start*vdd} v(x1.xcore.gn)={gate_start*vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(outp) v(outn) v(x1.vbg) v(x1.xcore.gp) v(x1.xcore.gn) @n.x1.xmirror.xm_tail.nsg13_lv_nmos[ids]
+save v(vdd) v(outp) v(outn) v(x1.vbg) v(x1.xcore.gp) v(x1.xcore.gn) @n.xtail_copy.xcopy.xm.nsg13_lv_nmos[ids]
 
 * gates from 0 v
 tran 2n 8u uic
 let outcm = (v(outp) + v(outn))/2
-let itail = @n.x1.xmirror.xm_tail.nsg13_lv_nmos[ids]
+let itail = @n.xtail_copy.xcopy.xm.nsg13_lv_nmos[ids]
 let vbg = v(x1.vbg)
 let vdd = v(vdd)
 wrdata startup_zero.txt vdd outcm itail vbg
@@ -38,7 +42,7 @@ alterparam gate_start = 1
 reset
 tran 2n 8u uic
 let outcm = (v(outp) + v(outn))/2
-let itail = @n.x1.xmirror.xm_tail.nsg13_lv_nmos[ids]
+let itail = @n.xtail_copy.xcopy.xm.nsg13_lv_nmos[ids]
 let vbg = v(x1.vbg)
 let vdd = v(vdd)
 wrdata startup_vdd.txt vdd outcm itail vbg

@@ -1,12 +1,12 @@
 .subckt bias_gen vdd vss ibias icm vbg vgc vcmref
 
 * pmos mirror of ibias, 5 um by 1 um fingers
-xp_ref ibias ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 0.3 ua per square, v_sd,sat near 0.12 v
-xp_stack vbg ibias vdd vdd sg13_lv_pmos w=110u l=1u ng=22 ; 37.5 ua, 0.23 v across it at ss_cold
+xp_ref ibias ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 0.4 ua per square, v_sd,sat near 0.12 v
+xp_stack vbg ibias vdd vdd sg13_lv_pmos w=90u l=1u ng=18 ; 37.5 ua from 16.5 ua, 0.23 v across it at ss_cold
 
 * vbg replica stack
 xm_shift vbg vbg rep_drain vss sg13_lv_nmos w=40u l=0.5u ng=8 ; about 0.3 v below vbg, so the replica runs near the vy pair's v_ds rather than at its v_gs, and its drop grows with v_t as the quad's v_gs does
-xm_rep rep_drain vbg rep vss sg13_lv_nmos w=4u l=0.13u ng=4 ; four fingers of the vy pair at its current density
+xm_rep rep_drain vbg rep vss sg13_lv_nmos w=4u l=0.13u ng=2 ; two fingers of the vy pair at its current density
 xr_rep rep vss vss rppd w=1u l=11u ; 0.11 v at 37.5 ua, the core's tail voltage
 xc_vbg vbg vss cap_cmim w=36u l=36u ; 2 pf, holds vbg while the gates are reset
 
@@ -17,7 +17,7 @@ xr_gc3 gc1 gc2 vss rppd w=0.5u l=58u ; unit
 xr_gc4 gc2 vss vss rppd w=0.5u l=58u ; unit
 xc_vgc vgc vss cap_cmim w=32u l=32u ; 1.5 pf
 
-* vcmref, 20 copies of r_l
+* vcmref, 19 copies of r_l
 xr_cm1 vdd cm1 vdd rppd w=2u l=4u ; the load's r_l, on a vdd well as r_l is
 xr_cm2 cm1 cm2 vdd rppd w=2u l=4u ; as xr_cm1
 xr_cm3 cm2 cm3 vdd rppd w=2u l=4u ; as xr_cm1
@@ -36,8 +36,7 @@ xr_cm15 cm14 cm15 vdd rppd w=2u l=4u ; as xr_cm1
 xr_cm16 cm15 cm16 vdd rppd w=2u l=4u ; as xr_cm1
 xr_cm17 cm16 cm17 vdd rppd w=2u l=4u ; as xr_cm1
 xr_cm18 cm17 cm18 vdd rppd w=2u l=4u ; as xr_cm1
-xr_cm19 cm18 cm19 vdd rppd w=2u l=4u ; as xr_cm1
-xr_cm20 cm19 vcmref vdd rppd w=2u l=4u ; as xr_cm1
+xr_cm19 cm18 vcmref vdd rppd w=2u l=4u ; as xr_cm1
 xc_vcm vdd vcmref cap_cmim w=36u l=36u ; 2 pf to vdd so vcmref follows supply steps as r_l does
 
 * the cascode holds the mirror output near 0.43 v at any vdd to keep dibl out of i_cm

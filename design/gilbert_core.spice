@@ -1,8 +1,9 @@
 .subckt gilbert_core vyp vyn vxp vxn outp outn tail vgc vbg iref range settle vdd vss
+*.PININFO vyp:I vyn:I vxp:I vxn:I outp:O outn:O tail:B vgc:I vbg:I iref:I range:I settle:I vdd:B vss:B
 
 * vy pair
-xm1 qp gp tail vss sg13_lv_nmos w=80u l=0.13u ng=80 ; 0.75 ma at 9.4 ua/um, the density of the vbg replica, low v_dssat for the 1.08 v stack
-xm2 qn gn tail vss sg13_lv_nmos w=80u l=0.13u ng=80 ; as xm1
+xm1 qp gp tail vss sg13_lv_nmos w=80u l=0.13u ng=40 ; 0.75 ma at 9.4 ua/um, the density of the vbg replica, low v_dssat for the 1.08 v stack
+xm2 qn gn tail vss sg13_lv_nmos w=80u l=0.13u ng=40 ; as xm1
 
 * cross-connected quad
 xm3 outn vxp qp vss sg13_lv_nmos w=20u l=1.2u ng=4 ; w/l 17 trades overdrive at ss_cold against the vy pair's drain room at ss_hot, w*l 24 um2 for the weight offset
@@ -36,14 +37,14 @@ xlkc_p gp leak_mid_p cap_cmim w=3.65u l=3.65u ; 20 ff, sets the midpoint near ha
 xlkd_p leak_mid_p vbg cap_cmim w=2.6u l=2.6u ; 10 ff, so mim rather than the unextracted well sets the ratio
 xlkg_p leak_mid_p leak_gate_p cap_cmim w=2.6u l=2.6u ; carries the midpoint's swing above the follower's bandwidth
 xlko_p vdd leak_mid_p leak_gate_p vss sg13_lv_nmos w=0.3u l=2u ; follower: its v_gs at 0.1 ua sets the pmos v_sg, and it draws nothing from the midpoint
-xlki_p leak_gate_p iref vss vss sg13_lv_nmos w=0.5u l=13u ; about 0.1 ua from the tail mirror's gate line
+xlki_p leak_gate_p iref vss vss sg13_lv_nmos w=0.5u l=8u ; about 0.1 ua from the tail mirror's gate line
 xlka_n gn leak_gate_n leak_mid_n leak_mid_n sg13_lv_pmos w=0.3u l=1u ; as xlka_p
 xlkb_n vbg leak_gate_n leak_mid_n leak_mid_n sg13_lv_pmos w=0.3u l=1u ; as xlka_p
 xlkc_n gn leak_mid_n cap_cmim w=3.65u l=3.65u ; as xlkc_p
 xlkd_n leak_mid_n vbg cap_cmim w=2.6u l=2.6u ; as xlkd_p
 xlkg_n leak_mid_n leak_gate_n cap_cmim w=2.6u l=2.6u ; as xlkg_p
 xlko_n vdd leak_mid_n leak_gate_n vss sg13_lv_nmos w=0.3u l=2u ; as xlko_p
-xlki_n leak_gate_n iref vss vss sg13_lv_nmos w=0.5u l=13u ; as xlki_p
+xlki_n leak_gate_n iref vss vss sg13_lv_nmos w=0.5u l=8u ; as xlki_p
 
 * reset to vbg while settle is high
 xrs_p gp settle_b vbg vbg sg13_lv_pmos w=0.15u l=3.8u ; sets the reset time constant inside 0.1-0.3 us over the corners with the drawn gate's 0.23 pf, 40 ff of it wiring

@@ -1,10 +1,11 @@
 .subckt tail_mirror iref tail ota_tail ibias icm vss
 
-* 2.5 um by 1 um fingers, 2.63 ua each at the diode
-xm_ref iref iref vss vss sg13_lv_nmos w=47.5u l=1u ng=19 ; 1 ua per square keeps v_ov near 0.06 v
-xm_tail tail iref vss vss sg13_lv_nmos w=1700u l=1u ng=680 ; 36x rather than 30x, dibl costs 16 % at 0.11 v
-xm_ota_tail ota_tail iref vss vss sg13_lv_nmos w=35u l=1u ng=14 ; ota tail, dibl adds 7 % at 0.4 v
-xm_ibias ibias iref vss vss sg13_lv_nmos w=10u l=1u ng=4 ; about 13 ua at vdd - 0.42 v into bias_gen
-xm_icm icm iref vss vss sg13_lv_nmos w=22.5u l=1u ng=9 ; 26 ua at 0.43 v under the vcmref cascode, output common mode 0.27 v below vdd for the quad's drain room when hot
+* 12 um by 1 um units, every output a whole number of them: the extracted mirror has one device
+* a finger, and 2.5 um units made idd four times slower (67 s against 17 s at tt)
+xm_ref iref iref vss vss sg13_lv_nmos w=48u l=1u ng=4 ; 1 ua per square keeps v_ov near 0.06 v
+xm_tail tail iref vss vss sg13_lv_nmos w=1680u l=1u ng=140 ; 35x rather than 30x, dibl costs 16 % at 0.11 v
+xm_ota_tail ota_tail iref vss vss sg13_lv_nmos w=36u l=1u ng=3 ; ota tail, dibl adds 7 % at 0.4 v
+xm_ibias ibias iref vss vss sg13_lv_nmos w=12u l=1u ; about 16 ua at vdd - 0.42 v into bias_gen
+xm_icm icm iref vss vss sg13_lv_nmos w=24u l=1u ng=2 ; 26 ua at 0.43 v under the vcmref cascode, output common mode 0.27 v below vdd for the quad's drain room when hot
 
 .ends tail_mirror

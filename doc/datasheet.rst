@@ -3,7 +3,7 @@ tubular-tap datasheet
 
 tubular-tap is the tap-weight multiplier of an adaptive feed-forward equalizer for a 2.5 Gb/s optical receiver, on IHP SG13G2 with sg13_lv MOS only. It forms the product k·x·y of the received data Vy and a slowly adapted weight Vx, and delivers it as a differential voltage across resistive loads. The data enters through capacitively coupled quasi-floating gates, and a range pin selects a data full scale of 250 mV or 500 mV peak differential at the same gate swing. A small sequencer, tap_ctrl, drives the range and settle pins at power-up and on each range change.
 
-The figures below come from the sign-off run named in the section on electrical characteristics. The Gilbert core is drawn and every figure of the data path is taken with it extracted. The bias generator, tail mirror, loads and common-mode loop run as schematics with estimated wire loads.
+The figures below come from the sign-off run named in the section on electrical characteristics. Every block is drawn and every figure is taken with all five blocks extracted, and the lines between them carry the wire loads of the extracted macro.
 
 Block diagram
 -------------
@@ -75,6 +75,80 @@ Pins
    * - hold
      - output (tap_ctrl)
      - 1 while the tap is settling, so that the correlator freezes its weight
+
+Macro and views
+---------------
+
+.. image:: tubular_tap.png
+
+The five blocks are drawn into one hard macro of 186.2 × 166.0 µm
+(``layout/tubular_tap.py``, ``make layout``). Every pin of the top-level netlist is
+labelled at the macro's edge, and no other label sits in its top cell.
+Positions are from the macro's lower-left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Position, µm
+   * - vdd
+     - top
+     - Metal2 and Metal3 rail, 2 µm
+     - y 164.0 to 166.0, full width
+   * - vss
+     - bottom
+     - Metal1 and Metal2 rail, 2 µm
+     - y 0 to 2.0, full width
+   * - outp, outn
+     - top
+     - Metal5, 0.6 µm
+     - x 87.65, 91.35
+   * - vyp, vyn
+     - bottom
+     - Metal5, 0.6 µm
+     - x 54.28, 90.88
+   * - range, settle
+     - bottom
+     - Metal4, 0.4 µm
+     - x 63.68, 81.48
+   * - iref
+     - left
+     - Metal2, 0.4 µm
+     - y 50.77
+   * - vxp
+     - left
+     - Metal2, 0.36 µm
+     - y 119.71
+   * - vxn
+     - right
+     - Metal2, 0.36 µm
+     - y 120.29
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Made by
+   * - Layout
+     - ``build/gds/tubular_tap.gds``
+     - ``make layout``, from the five block scripts and ``layout/tubular_tap.py``
+   * - Abstract
+     - ``build/views/tubular_tap.lef``
+     - ``make views``: Magic reads the GDS, makes every top-cell label a port and writes a pin-only LEF
+   * - Netlist
+     - ``design/tubular_tap.spice``
+     - hand-written, with ``*.PININFO`` directions; LVS matches the macro to it
+   * - Symbol
+     - ``design/tubular_tap.sym``
+     - hand-written xschem symbol, pins in the netlist's order
+   * - Wire loads
+     - ``design/tubular_tap_wiring.spice``
+     - ``make wiring``, from the extracted macro less the extracted blocks, for simulation of the top level as a schematic
+
+The GDS and the LEF are built, not kept in the repository.
 
 Operating conditions
 --------------------

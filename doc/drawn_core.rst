@@ -2,10 +2,10 @@ The drawn core against its schematic
 ====================================
 
 The Gilbert core is drawn by ``layout/gilbert_core.py`` (``make layout``) and
-the sign-off run extracts it with Magic, capacitance only, so every locked row
-runs on the extracted core. The bias generator, the tail mirror, the loads and
-the CMFB are not drawn yet and run as schematics with the wire loads of the
-top level; this is why the sign-off table marks each row "on the schematic".
+the sign-off run extracts it with Magic, capacitance only. The sections below
+are the core's history while it was the only drawn block, with the other
+blocks as schematics; the note on the drawn blocks and the macro covers the
+whole tap drawn.
 
 Runs behind this note, on the circuit, benches and drawing of commit a751ad3:
 
@@ -162,8 +162,9 @@ mirrored about a shared stripe with end dummies, the range switches are
 interleaved in their rows with end dummies, the followers are one mirrored
 two-finger cell on the core's axis with end dummies, and the small MIMs of
 the two sides are placed side by side in the same orientation. The 0.5/13 um
-sinks of the followers are a mirrored pair without dummies, since each dummy
-would be another 13 um device.
+sinks of the followers (0.5/8 um since the tail mirror's units were widened,
+see the note on the tail mirror ratio) are a mirrored pair without dummies,
+since each dummy would be another long device.
 
 Extracted capacitance of the sensitive nets (Magic, capacitance only, sum of
 every capacitor on the net, from ``signoff run signoff/gilbert_core.toml
@@ -195,3 +196,28 @@ every capacitor on the net, from ``signoff run signoff/gilbert_core.toml
 
 Each midpoint carries two n-wells of 0.92 × 2.86 um (5.26 um² and 15.1 um of
 perimeter in all), whose capacitance to the substrate Magic does not extract.
+
+The Vy pair in 2 um fingers
+---------------------------
+
+With every block drawn, the extracted tap holds one device for each finger,
+480 MOS in all, and the whole-circuit benches ran about twice as long as
+with the core alone extracted. The Vy pair was the largest group: 80
+fingers of 1/0.13 um a side. It is now 40 fingers of 2/0.13 um a side,
+drawn in two-finger units as before, with rows of ten units in the same
+a b b a / b a a b order, and the VBG replica (xm_rep) is two fingers of
+2 um so that it still copies the pair's finger. The ring around the Vy
+rows and the quad keeps its width, as the capacitor array below needs it,
+so the shorter rows leave room inside it. The core is now 44.0 × 111.4 µm.
+The extracted tap holds 398 MOS, and the ``idd`` bench, run directly with
+ngspice on the two extracted netlists one after the other, took 24.4 s
+against 31.5 s.
+
+On the whole tap with every block extracted (``signoff sim`` of ``bw`` and
+``thd`` at tt and ss_hot, against the sign-off run of the 1 um drawing
+stopped after its first benches), the low range's bandwidth rose from
+1.059 to 1.094 GHz at ss_hot and from 1.229 to 1.271 GHz at tt, and the
+high range's THD moved from −37.26 to −36.43 dBc at ss_hot and from
+−48.26 to −47.74 dBc at tt. The shorter gate tracks of the Vy rows load
+the gates less, which raises the gate's share of the data (α): more gain
+and bandwidth, and a little more distortion.

@@ -6,8 +6,9 @@ leakage path: two PMOS of 0.3/1 um in anti-series, one from the gate and one
 from VBG, with their sources and their n-wells joined at a midpoint. Their gates
 sit a fixed V_SG below the midpoint, below the threshold, so both work in weak
 inversion. The V_SG is the V_GS of an NMOS source follower (0.3/2 um) whose gate
-is the midpoint and whose source drives the devices' gates. A 0.5/13 um output
-of the tail mirror sinks about 0.1 uA from it, so the devices' current follows
+is the midpoint and whose source drives the devices' gates. A 0.5/8 um output
+of the tail mirror (0.5/13 um in the runs of this note, before the mirror's
+units were widened) sinks about 0.1 uA from it, so the devices' current follows
 that bias current. The follower's threshold, raised by its body effect, moves
 with the PMOS threshold over the corners, and each device carries 6.5 to 11.8 nA
 at the five corners (operating point on the schematic, read from a copy of the

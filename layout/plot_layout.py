@@ -1,4 +1,4 @@
-# generates doc/gilbert_core.png from build/gds/gilbert_core.gds
+# generates doc/NAME.png from build/gds/NAME.gds (default NAME: tubular_tap)
 import os
 import sys
 
@@ -6,8 +6,6 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-GDS = os.path.join(ROOT, "build", "gds", "gilbert_core.gds")
-PNG = os.path.join(ROOT, "doc", "gilbert_core.png")
 WIDTH = 480
 
 # layer, colour, fill pattern
@@ -16,7 +14,9 @@ LAYERS = [((31, 0), 0xb0b0b0, 0), ((1, 0), 0x2e9e3e, 0), ((14, 0), 0xd6c832, 5),
           ((67, 0), 0x8c564b, 9), ((36, 0), 0xe377c2, 0), ((126, 0), 0x7f7f7f, 9)]
 
 
-def main(gds=GDS, png=PNG):
+def main(name="tubular_tap"):
+    gds = os.path.join(ROOT, "build", "gds", f"{name}.gds")
+    png = os.path.join(ROOT, "doc", f"{name}.png")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -18,9 +18,11 @@ tubular-tap is the tap-weight multiplier of the adaptive feed-forward equalizer 
  vss ──┴─────────────────────────────────────────────────────────┘
 ```
 
-Each gate finds its DC level at vbg through a cut-off leakage element: two PMOS in anti-series in weak inversion, whose V_SG comes from a source follower biased from the tail mirror, with their midpoint and gates bootstrapped to half of the gate's swing so that the element does not rectify the data (see the note on the leakage element). The Gilbert core is drawn (`layout/gilbert_core.py`), with its input capacitors and quad in common centroid, its Vy pair interdigitated, and the p and n copies of its leakage elements, reset PMOS and range switches interleaved or mirrored in one row with end dummies (see the note on the drawn core). Every row below runs with the core extracted; the bias generator, tail mirror, loads and CMFB are not drawn yet and run as schematics with the top level's wire loads.
+Each gate finds its DC level at vbg through a cut-off leakage element: two PMOS in anti-series in weak inversion, whose V_SG comes from a source follower biased from the tail mirror, with their midpoint and gates bootstrapped to half of the gate's swing so that the element does not rectify the data (see the note on the leakage element).
 
-![The drawn Gilbert core](doc/gilbert_core.png)
+Every block is drawn by a short KLayout script (`layout/NAME.py`) and the five are placed into one macro of 186.2 × 166.0 µm by `layout/tubular_tap.py`, with every pin at its edge. The core's input capacitors and quad are in common centroid and its Vy pair interdigitated; the tail mirror's 12 µm units, the bias generator's PMOS mirror, the bleed PMOS and the CMFB's OTA are interdigitated or in common centroid with dummies, and the resistor strings are matched unit rows (see the notes on the drawn core and on the drawn blocks and the macro). Every row below runs with all five blocks extracted by Magic, and the lines between them carry the wire loads of the extracted macro.
+
+![The drawn macro](doc/tubular_tap.png)
 
 ## Results
 
@@ -90,10 +92,13 @@ A new user on a fresh machine starts with the first two commands.
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs make, rsync and the Python packages (it runs apt-get and pip), then runs `make test` |
-| `make tap` | builds the drawn core and the sequencer, then runs the whole circuit at the typical corner and prints its figures (in `build/tap`) |
-| `make test` | runs the extractor and rule-script tests, draws the core, compiles tap_ctrl, runs the rule script, then `signoff run` on each configuration in `signoff/` (the whole circuit and the core alone), then prints `signoff/pending` |
-| `make layout` | draws the Gilbert core with KLayout (`$PYTHON_EXE layout/gilbert_core.py`) into `build/gds/gilbert_core.gds` |
-| `make rules` | the project's own check of the drawn core for LU.b and wide-metal spacing (`layout/rules.py`) |
+| `make tap` | draws the blocks and the macro and compiles the sequencer, then runs the whole circuit at the typical corner and prints its figures (in `build/tap`) |
+| `make test` | draws the five blocks and the macro, writes the macro's LEF, runs the extractor, rule-script and view tests, compiles tap_ctrl, runs the rule script on every GDS, then `signoff run` on each configuration in `signoff/` (the whole circuit, each block alone and the macro), then prints `signoff/pending` |
+| `make layout` | draws each block with KLayout (`$PYTHON_EXE layout/NAME.py`) into `build/gds/NAME.gds`, then the macro (`layout/tubular_tap.py`) into `build/gds/tubular_tap.gds` |
+| `make views` | the macro's pin-only LEF abstract, written by Magic from the GDS (`layout/views.tcl`) into `build/views/tubular_tap.lef` |
+| `make wiring` | outside CI: extracts the blocks and the macro with `signoff extract` and writes the wire loads between the blocks (`layout/wiring.py`) into `design/tubular_tap_wiring.spice` |
+| `make layout-png` | the PNGs of the drawn core and of the macro (`layout/plot_layout.py`) |
+| `make rules` | the project's own check of every drawn block and of the macro for LU.b and wide-metal spacing (`layout/rules.py`) |
 | `make rtl` | compiles tap_ctrl with Icarus for the d_cosim instance of the whole-circuit bench |
 | `make logic` | the sequencer's self-checking testbench and reset test (`rtl/bench.py`) |
 | `make flow` | tap_ctrl through the stock OpenROAD flow for ihp-sg13g2 and its timing at the slow and fast corners (`flow/run.py`) |
@@ -105,7 +110,7 @@ A new user on a fresh machine starts with the first two commands.
 | `make records` | outside CI: transistor THD at four data amplitudes in each range, for the datasheet |
 | `make plots RUN=... RUN_NAME=...` | the datasheet's plots and characteristics tables from a recorded sign-off run (`doc/plots.py`, `doc/characteristics.py`) |
 
-Every target builds what it needs first. The flow bench takes tap_ctrl from its source through synthesis and routing within the sign-off run, and `layout/plot_core.py` writes the PNG of the drawn core from the built GDS.
+Every target builds what it needs first. The flow bench takes tap_ctrl from its source through synthesis and routing within the sign-off run.
 
 ## Tools
 
@@ -113,16 +118,18 @@ The project needs the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with its d_
 
 ## Blocks
 
-| Block | File | Ports |
-|---|---|---|
-| Gilbert core | `design/gilbert_core.spice`, drawn by `layout/gilbert_core.py` | vyp vyn vxp vxn outp outn tail vgc vbg iref range settle vdd vss |
-| VGC and gate-bias generator | `design/bias_gen.spice` | vdd vss ibias icm vbg vgc vcmref |
-| Tail mirror | `design/tail_mirror.spice` | iref tail ota_tail ibias icm vss |
-| Loads with bleed | `design/load.spice` | vdd outp outn vbleed |
-| Common-mode feedback | `design/cmfb.spice` | vdd vss outp outn vcmref vbleed ota_tail |
-| Top level | `design/tubular_tap.spice` | vdd vss vyp vyn vxp vxn outp outn range settle iref |
-| Sequencer | `rtl/tap_ctrl.sv` (SystemVerilog) | clk rst_n range_req, range settle hold |
-| Behavioural model | `model/tap_model.py`, fitted by `model/bench.py` | |
+| Block | Schematic | Drawing | Ports |
+|---|---|---|---|
+| Gilbert core | `design/gilbert_core.spice` | `layout/gilbert_core.py` | vyp vyn vxp vxn outp outn tail vgc vbg iref range settle vdd vss |
+| VGC and gate-bias generator | `design/bias_gen.spice` | `layout/bias_gen.py` | vdd vss ibias icm vbg vgc vcmref |
+| Tail mirror | `design/tail_mirror.spice` | `layout/tail_mirror.py` | iref tail ota_tail ibias icm vss |
+| Loads with bleed | `design/load.spice` | `layout/load.py` | vdd outp outn vbleed |
+| Common-mode feedback | `design/cmfb.spice` | `layout/cmfb.py` | vdd vss outp outn vcmref vbleed ota_tail |
+| Top level, one macro | `design/tubular_tap.spice`, symbol `design/tubular_tap.sym` | `layout/tubular_tap.py` | vdd vss vyp vyn vxp vxn outp outn range settle iref |
+| Sequencer | `rtl/tap_ctrl.sv` (SystemVerilog) | | clk rst_n range_req, range settle hold |
+| Behavioural model | `model/tap_model.py`, fitted by `model/bench.py` | | |
+
+The block scripts share the drawing primitives of `layout/draw.py` (rectangles, via stacks, ties, labels and the kit's PCells); each places and wires its own devices.
 
 | Pin | Level |
 |---|---|
@@ -132,4 +139,4 @@ The project needs the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with its d_
 | range, settle | CMOS levels, edges of 50 ps or more. `settle` = 1 resets the gates to vbg and must be held at least 2 us |
 | iref | 50 uA sunk into the tail mirror's diode, whose gate line also biases the leakage elements' followers |
 
-The benches under `benches/` are plain ngspice decks, one for each bench of the specification and of the project's rows, and the waveform extractors under `measure/` are run by them as post scripts. `benches/blocks/quad_ac.sp` is the quad's steering decomposition that `make quad` runs. The design review and a note on each design failure are under `doc/`: the design review, leakage element, weight linearity, tail mirror ratio, data left on the gates at release, core headroom (with the records of its three attempts under `doc/records/`), margins before the remaining blocks are drawn, crossings, mismatch beyond the sign-off samples, the drawn core against its schematic, the behavioural model, and the sequencer's hold between range changes. The datasheet is `doc/datasheet.rst`.
+The benches under `benches/` are plain ngspice decks, one for each bench of the specification and of the project's rows, and the waveform extractors under `measure/` are run by them as post scripts. `benches/blocks/` holds each drawn block's own bench (bias_gen, tail_mirror, load; the CMFB's configuration runs `benches/cmfb.sp`) and the quad's steering decomposition that `make quad` runs. `benches/fixture.spice` puts the tap on the benches' sources and loads with the wire loads between its blocks, and `benches/macro_bw.sp` runs the extracted macro without them. Benches read the tail mirror's output and the bleed sources through copies of those devices driven by their node voltages (`benches/shadows.spice`), since an extracted block has no instance names to probe. The design review and a note on each design failure are under `doc/`: the design review, leakage element, weight linearity, tail mirror ratio, data left on the gates at release, core headroom (with the records of its three attempts under `doc/records/`), margins before the remaining blocks are drawn, crossings, mismatch beyond the sign-off samples, the drawn core against its schematic, the drawn blocks and the macro, the behavioural model, and the sequencer's hold between range changes. The datasheet is `doc/datasheet.rst`.
