@@ -1,5 +1,6 @@
 * copies of drawn devices, driven through vcvs by the drawn device's own node voltages, so that a
-* bench reads their current and v_dssat without naming them (an extracted block renumbers its devices)
+* bench reads their current and v_dssat without naming them (an extracted block renumbers its devices);
+* each copy has its own mismatch draw, so no row that samples mismatch reads one
 .subckt shadow_n d g s wf=1u lf=0.13u nf=1
 ed dd 0 d 0 1
 eg gg 0 g 0 1

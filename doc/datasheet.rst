@@ -31,7 +31,7 @@ Each data-pair gate sums Vy through C_a, either Vy or VGC through C_b, and finds
 .. image:: gilbert_core.png
    :alt: the drawn Gilbert core
 
-The drawn core measures 44.0 × 107.4 µm (4726.5 µm²). The Vy pair is interdigitated with dummies, the quad is in common centroid with dummies, and the four input capacitors (C_a and C_b of each side, two unit MIM capacitors each) form one common-centroid array inside a dummy ring. The leakage elements, the reset PMOS and the range switches of the two sides are interleaved in common centroid with end dummies.
+The drawn core measures 44.0 × 111.4 µm (4902.5 µm²). The Vy pair (40 fingers of 2/0.13 µm a side) is interdigitated with dummies, the quad is in common centroid with dummies, and the four input capacitors (C_a and C_b of each side, two unit MIM capacitors each) form one common-centroid array inside a dummy ring. The leakage elements, the reset PMOS and the range switches of the two sides are interleaved in common centroid with end dummies. The other blocks are drawn as the note on the drawn blocks and the macro describes: the tail mirror as six rows of 12/1 µm units around a common centre, the bias generator's PMOS mirror interdigitated with its VBG replica beside the diode it hangs from, the bleed PMOS interdigitated, the CMFB's OTA pair and mirror in common centroid, and the resistor strings as matched unit rows with dummies.
 
 Pins
 ----
@@ -199,7 +199,7 @@ The five corners of the specification are tt (1.2 V, 27 °C, typical passives), 
 Typical curves
 --------------
 
-Each plot is made by ``make plots`` (``doc/plots.py``) from the sign-off run of the clean-clone CI run of commit a0347ef, apart from the transistor points of THD against amplitude. Those come from ``make records`` at the typical corner, run on the same circuit with the core extracted.
+Each plot is made by ``make plots`` (``doc/plots.py``) from the sign-off run of the clean-clone CI run of commit c805674, apart from the transistor points of THD against amplitude. Those come from ``make records`` at the typical corner, run on the same circuit with every block extracted.
 
 .. image:: datasheet_gain.png
    :alt: data gain against weight at 100 MHz, model and extracted transistors
@@ -265,9 +265,11 @@ Behavioural model
 
 where x is Vx over the weight's full scale (150 mV) and y is Vy over the range's full scale, after a first-order high-pass at f_lf. The product then passes a first-order pole at f_p, which shapes the harmonics. The output noise is a density from ``.noise`` and is an estimate. Gain, weight offset and the x²y and xy² terms are the ones the specification names. The x·y³ term is needed as well, because the transistors' distortion is almost all third harmonic, which neither x²y nor xy² can produce. The x³y term carries the bend of the gain against the weight, and the x³y³ term the growth of the third harmonic at large weight. For a data sine of amplitude A at weight x, the second harmonic is k·c_xyy·x·A²/2 and the third is k·(c_xyyy·x + c_xxxyyy·x³)·A³/4, each scaled by the pole at its own frequency.
 
-The model bench fits the parameters at each corner from short simulations of the whole circuit with the core extracted: a transient surface of 100 MHz data at three quarters of full scale at the nine weights in each range, an AC run for f_lf and f_p, and a ``.noise`` run. It then compares the model's THD at full-scale 100 MHz data and weight +FS in the high range with one transistor run of the same case, which the fit does not use, so the figure is a prediction in amplitude. The note on the behavioural model gives the fitting in more detail, and the long records made with the model.
+The model bench fits the parameters at each corner from short simulations of the whole circuit with every block extracted: a transient surface of 100 MHz data at three quarters of full scale at the nine weights in each range, an AC run for f_lf and f_p, and a ``.noise`` run. It then compares the model's THD at full-scale 100 MHz data and weight +FS in the high range with one transistor run of the same case, which the fit does not use, so the figure is a prediction in amplitude. The note on the behavioural model gives the fitting in more detail, and the long records made with the model.
 
 Limitations
 -----------
 
 The core_headroom row of the design review (V_DS less V_DSsat of the Vy pair and quad, at least 30 mV sample by sample in operation) is not met at ss_hot and ss_cold, where the Vy pair works partly in triode at the data peaks. THD, linearity and dynamic range hold there, and the note on core headroom records three attempts and their analysis. The stretch rows (low-range THD at most −46 dBc, bandwidth 2 GHz) are not met.
+
+The drawn blocks are extracted with capacitance only, so drops along the supply and ground lines are not simulated (a hand estimate puts the tail mirror's ground 0.5 mV above the rail), and the wire loads between the blocks are lumped to vss. The crossings of process, supply, temperature and passives and the long mismatch runs were made with only the core drawn and have not been repeated on the drawn tap.

@@ -348,3 +348,111 @@ run mismatch samples.
      - High
      - The core was drawn again with the new element.
      - DRC and LVS of the core: DRC zero errors and LVS matched in ``signoff run signoff/gilbert_core.toml``, which ends SIGNOFF PASS in the sign-off run that the README names.
+
+Cases from the review of the drawn tap
+--------------------------------------
+
+A fresh reviewer read the specification, the plan, the design review of the
+plan and the change that drew the bias generator, tail mirror, loads and CMFB
+and assembled the macro (commit c805674), with the runs behind it. The
+reviewer did not read the core's, CMFB's and load's drawing scripts in full,
+the model, measure, rtl and flow code, or the other notes, and ran one
+simulation (the tail mirror's bench at tt with a device copy beside the
+direct reading). The cases that are not mended stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 26
+     - The documents at c805674 mixed the new circuit with tables and sizes
+       of the core-only run (README tables, core size, fault count,
+       characteristics), and the pending list pointed at a run that no note
+       held.
+     - Medium
+     - The README, datasheet, characteristics and note on the drawn blocks
+       are filled from the clean-clone CI run of c805674, which they name.
+     - Documents only.
+   * - 27
+     - The fault with the load resistors drawn four squares long was not
+       caught by the first whole run: it patched the schematic and the
+       script, but the configuration built nothing, so the extracted load
+       kept its 4 um units.
+     - Medium
+     - The fault builds the layout before it runs its row.
+     - Bandwidth 0.795 GHz at ss_hot under the fault (at least 1 GHz), in a
+       faults run of the working tree and in the clean-clone CI run.
+   * - 28
+     - THD has its least margin at ss_hot, where the Vy pair is partly in
+       triode and the VBG replica's mismatch (4/0.13 um, about 16 mV at
+       3 sigma) moves its V_DS, but the mismatch THD row runs at ss_cold.
+     - Medium
+     - Not mended: a mismatch THD row at ss_hot needs about 25 CPU minutes
+       more in CI, which is already over its time. Listed in the pending list.
+     - thd_high −36.4 dBc at ss_hot without mismatch (at most −34).
+   * - 29
+     - The tail current has 1.5 % margin at ss_cold (1.387 mA, at least
+       1.367) and is not judged under mismatch; the ibias unit sits at a row
+       end of the mirror, off the diode's centroid.
+     - Low
+     - Not mended; listed in the pending list with case 28.
+     - tail_current 1.387 to 1.639 mA at the five corners.
+   * - 30
+     - The crossings and the blocks' own benches have not been run on the
+       drawn tap, and the dynamic range, 40.80 dB at ff_hot, is the tightest
+       binding row.
+     - Medium
+     - Not mended; the README states which circuit the crossings ran on.
+       Listed in the pending list.
+     - None on the drawn tap.
+   * - 31
+     - Resistance is not extracted, so the supply and ground drops between
+       the tail mirror's sources and the replica's ground, and between the
+       loads' vdd and the VCMREF string's top, are not simulated.
+     - Low
+     - Estimated by hand from the kit's sheet resistances: the mirror's
+       1.6 mA crosses about 0.3 ohm of metal1 to the vss rail (0.5 mV, 0.1 %
+       of tail current); the bias generator returns about 50 uA through
+       about 1.2 ohm (0.06 mV). Not simulated; listed in the pending list.
+     - None.
+   * - 32
+     - The wire loads between the blocks are lumped to vss, so the 2.3 fF
+       between the two output tracks counts once a side rather than twice
+       for the differential signal, and nothing in CI checks that the file
+       follows the drawings.
+     - Low
+     - Not mended; the macro's own configuration, which extracts the whole
+       macro, judges the bandwidth with the true coupling. Listed in the
+       pending list.
+     - Macro bandwidth 1.089 GHz against 1.095 GHz for the blocks with the
+       wire loads, ss_hot.
+   * - 33
+     - The block configurations that run their neighbours as schematics
+       lost those neighbours' wire estimates, so their rows read a few per
+       cent optimistic.
+     - Low
+     - Stated in the note on the drawn blocks: the core's own bandwidth
+       row gives 1.128 GHz at ss_hot against 1.095 GHz in the drawn tap.
+     - Documents only.
+   * - 34
+     - The device copies that benches read for the tail and bleed are
+       separate instances, so under mismatch samples they would not read
+       the drawn devices.
+     - Remark
+     - Said in ``benches/shadows.spice``. No row that reads a copy runs
+       samples.
+     - The reviewer's run at tt: 1.5259 mA through the tail mirror's own
+       source and through the copy.
+   * - 35
+     - The core's leakage sinks are a 0.5/8 um copy of the 12 um diode in
+       another block, working in subthreshold, and no row prints their
+       current; the R_L pair's side-by-side drawing is argued without a
+       figure.
+     - Remark
+     - Not mended; listed in the pending list.
+     - lf_corner 45.8 to 73.0 kHz and gate_cm_after_data −3.09 mV at worst.

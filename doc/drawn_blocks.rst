@@ -22,7 +22,7 @@ Blocks
      - Matching
      - Own row
    * - Gilbert core
-     - 44.0 × 107.4
+     - 44.0 × 111.4
      - see the note on the drawn core
      - core_bandwidth, at least 1 GHz
    * - Bias generator
@@ -158,3 +158,114 @@ A capacitance between outp and outn counts twice for the differential signal.
 Of the 8.5 fF between them, 4.7 fF lie in the core, 0.9 fF in the load and
 0.6 fF in the CMFB; the other 2.3 fF are the two output tracks of the macro,
 which run side by side over the core's top edge.
+
+Every block extracted
+---------------------
+
+Runs behind this section, on the circuit and drawings of commit c805674:
+
+- extracted: ``signoff run signoff/tubular_tap.toml`` in the clean-clone CI
+  run of that commit, every block extracted (the README's run; a run on the
+  working tree before the commit gave the same figure in every row);
+- schematic: ``signoff sim signoff/tubular_tap.toml bw thd linearity noise
+  --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0``, every
+  block as its schematic with the same wire loads between blocks;
+- the block configurations and the macro's (``signoff run signoff/NAME.toml``)
+  in the same CI run, each SIGNOFF PASS.
+
+Each cell gives schematic / extracted. Bandwidth is the low range's (the lower
+of the two at every corner), THD the high range's, dynamic range the lower of
+the two ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth, GHz
+     - THD high, dBc
+     - Weight linearity, %
+     - Dynamic range, dB
+   * - tt
+     - 1.476 / 1.272
+     - −45.7 / −47.7
+     - 0.371 / 0.369
+     - 45.62 / 44.67
+   * - ss_cold
+     - 1.381 / 1.181
+     - −40.0 / −42.5
+     - 0.856 / 0.841
+     - 48.54 / 47.79
+   * - ss_hot
+     - 1.277 / 1.095
+     - −34.5 / −36.4
+     - 0.237 / 0.193
+     - 42.43 / 41.51
+   * - ff_cold
+     - 1.680 / 1.451
+     - −47.8 / −49.5
+     - 0.710 / 0.713
+     - 47.44 / 46.59
+   * - ff_hot
+     - 1.510 / 1.305
+     - −51.5 / −53.2
+     - 0.019 / 0.016
+     - 41.94 / 40.80
+
+Extraction costs 13.6 to 14.5 % of bandwidth and 0.75 to 1.14 dB of dynamic
+range, and improves THD by 1.7 to 2.5 dB, much as with the core alone drawn:
+the core's own wiring dominates, and the loads, the CMFB and the macro's
+output tracks add about 17 fF to each output (32.1 fF on outp in the macro
+against 14.7 fF in the core). Every row of the specification
+is met at the five corners with every block extracted; the project row
+core_headroom stays missed (−95.3 mV at ss_hot, out of reach, see the note on
+core headroom), and the stretch rows are not reached. The tightest rows are
+the dynamic range (40.80 dB at ff_hot against 40), the bandwidth (1.095 GHz
+at ss_hot against 1) and the high-range THD (−36.4 dBc at ss_hot against −34).
+No row that the core-only drawing met failed here, so no block was redrawn for
+a row.
+
+The macro's own configuration extracts the whole macro in one piece, with the
+couplings between the blocks' lines: its bandwidth is 1.089 GHz at worst
+(ss_hot, low range) and 1.498 GHz at best, against 1.095 GHz for the blocks
+extracted one by one with the wire loads between them. The blocks' own rows:
+the core's bandwidth with the other blocks as schematics 1.128 GHz at ss_hot;
+the tail through VBG 99.4 mV at ss_cold (at least 70 mV); the tail mirror's
+current 1.390 to 1.646 mA (1.367 to 1.671 mA); the bleed 222 uA a side at
+ss_hot (at least 100 uA); the CMFB's phase margin with the drawn loads 56.3°
+at ss_cold (at least 45°). The blocks' own configurations run their neighbours as
+schematics, which now carry no wire estimates of their own, so these rows
+read a little optimistic: the core's bandwidth there is 1.128 GHz against
+1.095 GHz in the drawn tap.
+
+Resistance is not extracted. By hand, from the kit's sheet resistances
+(about 0.12 ohm a square in metal 1, 0.09 in metals 2 to 5): the tail
+mirror's 1.6 mA reaches the vss rail through two 2 um metal 1 straps, about
+0.3 ohm, so its sources sit about 0.5 mV above the rail, which moves the tail
+current by about 0.1 %; the bias generator returns about 50 uA through about
+1.2 ohm of metal 2 into the core's ring (0.06 mV). The vss and vdd rails run
+the macro's full width, and an integrator connects them along their length.
+
+The planted layout fault of the tail mirror (one tail drain stripe without its
+via to the tail band, so two tail fingers float) fails LVS in the tail
+mirror's configuration, and the load resistors drawn four squares long in the
+drawing and the schematic fail the bandwidth row (0.795 GHz at ss_hot).
+
+Simulation time
+---------------
+
+Magic extracts one device for each finger, so the drawn tap holds 398 MOS,
+37 poly resistors and 36 MIM capacitors, against about 250 MOS with the core
+alone drawn and the other blocks as single instances. The whole circuit's
+sign-off run took 50 min 24 s on 8 cores (357 CPU minutes) on the working
+tree, and the clean-clone CI run of commit c805674 took 53 min 51 s against
+30 min 26 s for commit a0347ef, which had the core alone drawn. Three things were done to hold it down, each checked on the
+figures: the tail mirror is drawn in 12 µm units rather than 2.5 µm (about
+570 fewer devices; see the note on the tail mirror ratio), the Vy pair in
+2 µm fingers rather than 1 µm (80 fewer; see the note on the drawn core), and
+the benches' tail and bleed probes read copies of those devices rather than
+more of the circuit. A netlist with each group of parallel fingers joined into
+one device ran the ``idd`` bench 4.4 times faster, but on the drawing with
+1 µm Vy fingers it gave 3.4 % more bandwidth at tt (1.271 against 1.229 GHz)
+than Magic's netlist, because the
+model does not treat one device of n fingers exactly as n devices; it was not
+used. ngspice's KLU solver saved 8 % on ``idd`` and is not used either.
