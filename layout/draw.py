@@ -1,11 +1,18 @@
 import os
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 
+# the kit's pcell library writes and deletes fixed-name files in the temporary folder as it loads,
+# so two scripts loading it at once (a fault's build beside another) delete each other's: give it
+# a folder of its own while it loads
+tempfile.tempdir = tempfile.mkdtemp(prefix="pycells_")
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
+os.rmdir(tempfile.tempdir)
+tempfile.tempdir = None
 
 GRID = 0.005
 GDS_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
