@@ -269,3 +269,17 @@ one device ran the ``idd`` bench 4.4 times faster, but on the drawing with
 than Magic's netlist, because the
 model does not treat one device of n fingers exactly as n devices; it was not
 used. ngspice's KLU solver saved 8 % on ``idd`` and is not used either.
+
+Fault builds at the same time
+-----------------------------
+
+The clean-clone CI run of commit 9f4ae5a failed with exit 2: two faults of
+the whole circuit's configuration rebuild the layout, and signoff built them
+at once. The kit's PCell library writes fixed-name files into the temporary
+folder as it loads and deletes them again, so one build deleted the other's
+file and stopped (``FileNotFoundError: /tmp/bondpad_code_pre.py``). The
+drawing primitives now give the library a temporary folder of its own while
+it loads. Checked by building the two faults' copies of the tree at once
+three times (every build ended without error) and by comparing the rebuilt
+GDS of the core and of the macro with the earlier ones (identical); no
+clean-clone CI run was made after the fix.
