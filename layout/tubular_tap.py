@@ -145,7 +145,6 @@ x = mirror_box.left - 1.2
 hline("m2", x - 0.3, mirror["icm"][0] + 0.3, mirror["icm"][1], 0.4)
 pad(x, mirror["icm"][1], 2, 3)
 vline("m3", x, mirror["icm"][1], BOTTOM_TRACKS["icm"], 0.6)
-pad(x, BOTTOM_TRACKS["icm"], 2, 3)
 x = mirror_box.left - 2.4
 hline("m2", LEFT, mirror["iref"][0] + 0.3, mirror["iref"][1], 0.4)
 label("iref", "m2", LEFT + 0.3, mirror["iref"][1])
@@ -169,11 +168,13 @@ rect("m1", 0.15, -54.2, 0.65, -53.95)
 rect("via1", 0.305, -54.17, 0.495, -53.98)
 
 # inputs
-for net, x in (("vyp", -18.3), ("vyn", 18.3)):
+for net in ("vyp", "vyn"):
+    x = core[net][0]
     pad(x, -36.0, 3, 5)
     vline("m5", x, BOTTOM, -36.0, 0.6)
     label(net, "m5", x, BOTTOM + 0.3)
-for net, x in (("range", -8.9), ("settle", 8.9)):
+for net in ("range", "settle"):
+    x = core[net][0]
     pad(x, -66.5, 3, 4, half=0.2)
     vline("m4", x, BOTTOM, -66.5, 0.4)
     label(net, "m4", x, BOTTOM + 0.3)
@@ -184,7 +185,6 @@ label("vxn", "m2", RIGHT - 0.3, core["vxn"][1])
 
 # vss: rail along the bottom edge, the core's bottom tie and the tail mirror's rail dropped to it in metal1,
 # the cmfb to the core's top ring, the bias generator to the core's right ring
-rect("m1", LEFT, VSS_RAIL[0], RIGHT, VSS_RAIL[1])
 stack(LEFT, VSS_RAIL[0], RIGHT, VSS_RAIL[1], 1, 2)
 rect("m1", -CORE_HALF + 1.0, VSS_RAIL[0], CORE_HALF - 1.0, CORE_BOTTOM + 0.3)
 for x in (mirror_box.left + 2.0, mirror_box.right - 2.0):
