@@ -283,3 +283,23 @@ it loads. Checked by building the two faults' copies of the tree at once
 three times (every build ended without error) and by comparing the rebuilt
 GDS of the core and of the macro with the earlier ones (identical); no
 clean-clone CI run was made after the fix.
+
+Faults met while drawing
+------------------------
+
+Each was caught by the macro's or the core's DRC and LVS and mended before
+any run of the rows:
+
+- LVS of the macro refused the top level's wire loads (ideal elements in the
+  schematic), so they moved out of ``design/tubular_tap.spice`` into the
+  wiring file above.
+- vdd was shorted to vss: the via stack that takes the core's vdd to the bias
+  generator's rail landed on the core's metal 2 vss line at its right edge.
+  The stack moved 1.2 um outside the core.
+- vgc was shorted to vbg: the via stack onto the bias generator's vgc pin
+  reached metal 3, where the block's vbg line runs along that edge. vgc now
+  drops to metal 2 outside the block.
+- With the Vy pair in 2 um fingers, the ring around the Vy rows and the quad
+  followed the narrower rows inward and met a fixed via stack of the
+  capacitor array (Via1 spacing). The ring keeps the width that the array
+  needs.
