@@ -6,6 +6,7 @@ BLOCKS := gilbert_core bias_gen tail_mirror load cmfb
 GDS := $(BLOCKS:%=build/gds/%.gds)
 MACRO := build/gds/tubular_tap.gds
 LEF := build/views/tubular_tap.lef
+OSDI := build/views/tubular_tap.osdi
 SEQUENCER := build/rtl/tap_ctrl.vvp
 # ngspice runs at once in the targets outside CI
 JOBS ?= 6
@@ -30,8 +31,12 @@ build/gds/%.gds: layout/%.py layout/draw.py
 $(MACRO): layout/tubular_tap.py $(GDS)
 	$(KLAYOUT_PYTHON) layout/tubular_tap.py
 
-# the macro's pin-only lef abstract, from its gds
-views: $(LEF)
+# the macro's pin-only lef abstract, from its gds, and the compiled verilog-a view
+views: $(LEF) $(OSDI)
+
+$(OSDI): model/tubular_tap.va
+	@mkdir -p build/views
+	openvaf $< -o $@
 
 $(LEF): $(MACRO) layout/views.tcl
 	@mkdir -p build/views
@@ -58,7 +63,7 @@ $(SEQUENCER): rtl/tap_ctrl.sv
 rules: $(GDS) $(MACRO)
 	@set -e; for gds in $(GDS) $(MACRO); do $(KLAYOUT_PYTHON) layout/rules.py $$gds; done
 
-signoff: $(GDS) $(MACRO) $(LEF) $(SEQUENCER)
+signoff: $(GDS) $(MACRO) $(LEF) $(OSDI) $(SEQUENCER)
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 pending:

@@ -1,6 +1,7 @@
 * sweep of both ranges from vy to the differential output
 .param high=0
 vsupply vdd 0 {vdd}
+venable enable_drive vdd 0
 vrange range_drive 0 {high*vdd}
 vsettle settle_drive 0 0
 

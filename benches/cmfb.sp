@@ -8,11 +8,11 @@ vsupply vdd 0 {vdd}
 
 * the blocks of the top level, wired here so that vbleed can be split
 xcore vyp vyn vxp vxn outp outn tail vgc vbg iref range settle vdd 0 gilbert_core
-xbias vdd 0 ibias icm vbg vgc vcmref bias_gen
-xmirror iref tail ota_tail ibias icm 0 tail_mirror
+xbias vdd 0 ibias icm vbg vgc vcmref vdd enable_b bias_gen
+xmirror iref tail ota_tail ibias icm enable_b 0 tail_mirror
 xload vdd outp outn vbleed_load load
-xcmfb vdd 0 outp outn vcmref vbleed_ota ota_tail cmfb
-xwiring tail vbg vgc vbleed_load ota_tail outp outn vcmref ibias icm iref 0 tubular_tap_wiring
+xcmfb vdd 0 outp outn vcmref vbleed_ota ota_tail vdd cmfb
+xwiring tail vbg vgc vbleed_load ota_tail outp outn vcmref ibias icm iref vdd enable_b 0 tubular_tap_wiring
 
 * the bleed currents from copies of the bleed sources at their own node voltages
 xbleed_copy_p outp vbleed_load vdd shadow_bleed

@@ -4,6 +4,7 @@ tubular-tap low-frequency corner of the data path, both ranges
 
 .param high=0
 vsupply vdd 0 {vdd}
+venable enable_drive vdd 0
 vrange range_drive 0 {high*vdd}
 vsettle settle_drive 0 0
 

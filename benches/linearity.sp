@@ -4,6 +4,7 @@ tubular-tap weight linearity, low range, nine weight steps
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
+venable enable_drive vdd 0
 vrange range_drive 0 0
 vsettle settle_drive 0 0
 

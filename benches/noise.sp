@@ -5,6 +5,7 @@ tubular-tap dynamic range, output noise from .noise against full-scale output
 .param high=0
 .param amplitude={0.125*(1+high)}
 vsupply vdd 0 {vdd}
+venable enable_drive vdd 0
 vrange range_drive 0 {high*vdd}
 vsettle settle_drive 0 0
 

@@ -4,6 +4,7 @@ tubular-tap weight offset, weight at which the 100 mhz data gain crosses zero
 
 .param weight=0
 vsupply vdd 0 {vdd}
+venable enable_drive vdd 0
 vrange range_drive 0 0
 vsettle settle_drive 0 0
 

@@ -9,6 +9,7 @@ tubular-tap operating point after 6 us of full-scale data at full weight, each r
 .param high=0
 .param amplitude={0.125*(1+high)}
 vsupply vdd 0 {vdd}
+venable enable_drive vdd 0
 vrange range_drive 0 {high*vdd}
 vsettle settle_drive 0 0
 

@@ -7,6 +7,7 @@ tubular-tap settle released at four phases of full-scale data
 .param phase=0 start=1.2u
 .param release={start+phase*10n/360}
 vsupply vdd 0 {vdd}
+venable enable_drive vdd 0
 vrange range_drive 0 0
 vsettle settle_drive 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
 

@@ -6,6 +6,7 @@ tubular-tap reset time constant of the quasi-floating gates while settle is held
 * vbg, so the gates' response to vy is a high-pass with the reset time constant
 .param high=0
 vsupply vdd 0 {vdd}
+venable enable_drive vdd 0
 vrange range_drive 0 {high*vdd}
 vsettle settle_drive 0 {vdd}
 

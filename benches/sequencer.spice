@@ -10,10 +10,12 @@ creset reset_n 0 5f
 rrequest request_drive range_req 1k
 crequest range_req 0 5f
 
-asample [clock reset_n range_req] [clock_bit reset_bit request_bit] threshold
+* enable is read at the tap's own pin, which the benches drive through 200 ohm
+asample [clock reset_n enable range_req] [clock_bit reset_bit enable_bit request_bit] threshold
 .model threshold adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
-asequencer [clock_bit reset_bit request_bit] [range_bit settle_bit hold_bit] tap_ctrl
+* d_cosim with ivlng takes the inputs, and then the outputs, in the order that tap_ctrl declares them
+asequencer [clock_bit reset_bit enable_bit request_bit] [range_bit settle_bit hold_bit] tap_ctrl
 .model tap_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tap_ctrl.vvp"] delay=1p
 
 * bridges at the buffers' inputs only, so the pins see the kit cells' edges

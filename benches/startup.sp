@@ -6,6 +6,7 @@ tubular-tap start-up from a supply ramp, gates starting at 0 v and at vdd
 
 .param gate_start=0
 vsupply vdd 0 pwl(0 0 1u {vdd})
+venable enable_drive vdd 0
 vrange range_drive 0 0
 vsettle settle_drive 0 pwl(0 0 1u {vdd} 3.2u {vdd} 3.2001u 0)
 

@@ -5,6 +5,7 @@ tubular-tap thd at full-scale data and full weight, both ranges
 
 .param high=0 amplitude=0.125
 vsupply vdd 0 {vdd}
+venable enable_drive vdd 0
 vrange range_drive 0 {high*vdd}
 vsettle settle_drive 0 0
 

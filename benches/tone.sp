@@ -7,6 +7,7 @@ tubular-tap gates' common mode under slow full-scale data, high range
 * corner and about the midpoint's, where the leakage element is most exposed
 .param frequency=3meg
 vsupply vdd 0 {vdd}
+venable enable_drive vdd 0
 vrange range_drive 0 {vdd}
 vsettle settle_drive 0 0
 

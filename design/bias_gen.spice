@@ -1,4 +1,10 @@
-.subckt bias_gen vdd vss ibias icm vbg vgc vcmref
+.subckt bias_gen vdd vss ibias icm vbg vgc vcmref enable enable_b
+
+* enable
+xinv_en_p enable_b enable vdd vdd sg13_lv_pmos w=1u l=0.13u ; drives two small switch gates
+xinv_en_n enable_b enable vss vss sg13_lv_nmos w=0.5u l=0.13u ; as xinv_en_p
+xoff_ibias ibias enable vdd vdd sg13_lv_pmos w=1u l=0.13u ; holds the mirror's gate at vdd while disabled
+xoff_vbg vbg enable_b vss vss sg13_lv_nmos w=1u l=0.13u ; empties xc_vbg and holds vbg and the reset gates at vss while disabled
 
 * pmos mirror of ibias, 5 um by 1 um fingers
 xp_ref ibias ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 0.4 ua per square, v_sd,sat near 0.12 v
@@ -11,7 +17,8 @@ xr_rep rep vss vss rppd w=1u l=11u ; 0.11 v at 37.5 ua, the core's tail voltage
 xc_vbg vbg vss cap_cmim w=36u l=36u ; 2 pf, holds vbg while the gates are reset
 
 * vgc tap at three quarters of vdd
-xr_gc1 vdd vgc vss rppd w=0.5u l=58u ; 30 kohm units, 10 ua in the divider
+xon_gc vdd enable_b gc_top vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; opens the divider while disabled, about 0.2 kohm on against its 120 kohm
+xr_gc1 gc_top vgc vss rppd w=0.5u l=58u ; 30 kohm units, 10 ua in the divider
 xr_gc2 vgc gc1 vss rppd w=0.5u l=58u ; unit
 xr_gc3 gc1 gc2 vss rppd w=0.5u l=58u ; unit
 xr_gc4 gc2 vss vss rppd w=0.5u l=58u ; unit

@@ -1,4 +1,4 @@
-.subckt cmfb vdd vss outp outn vcmref vbleed ota_tail
+.subckt cmfb vdd vss outp outn vcmref vbleed ota_tail enable
 
 * common-mode sense
 xrs_p outp sense vss rppd w=0.5u l=10u b=7 ; 43 kohm, costs 1.3 % of differential gain
@@ -15,5 +15,7 @@ xm4 vbleed diode vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; twin of xm3
 * compensation
 xcc vbleed vdd cap_cmim w=10u l=10u ; 150 ff beside the bleed gates sets the dominant pole
 
+* holds the bleed gates at vdd while disabled
+xoff vbleed enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; small beside xcc's 150 ff
 
 .ends cmfb

@@ -16,6 +16,7 @@ L 4 -140 -120 -120 -120 {}
 L 4 -140 -90 -120 -90 {}
 L 4 -140 -40 -120 -40 {}
 L 4 -140 -10 -120 -10 {}
+L 4 -140 30 -120 30 {}
 L 4 120 -30 140 -30 {}
 L 4 120 30 140 30 {}
 L 4 -140 60 -120 60 {}
@@ -32,6 +33,7 @@ B 5 137.5 27.5 142.5 32.5 {name=outn dir=out}
 B 5 -142.5 57.5 -137.5 62.5 {name=range dir=in}
 B 5 -142.5 87.5 -137.5 92.5 {name=settle dir=in}
 B 5 -142.5 127.5 -137.5 132.5 {name=iref dir=in}
+B 5 -142.5 27.5 -137.5 32.5 {name=enable dir=in}
 T {vdd} 5 -155 0 0 0.2 0.2 {}
 T {vss} 5 140 0 0 0.2 0.2 {}
 T {vyp} -115 -127 0 0 0.2 0.2 {}
@@ -43,5 +45,6 @@ T {outn} 115 23 0 1 0.2 0.2 {}
 T {range} -115 53 0 0 0.2 0.2 {}
 T {settle} -115 83 0 0 0.2 0.2 {}
 T {iref} -115 123 0 0 0.2 0.2 {}
+T {enable} -115 23 0 0 0.2 0.2 {}
 T {@symname} -60 -10 0 0 0.3 0.3 {}
 T {@name} 125 -180 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 tubular-tap datasheet
 =====================
 
-tubular-tap is the tap-weight multiplier of an adaptive feed-forward equalizer for a 2.5 Gb/s optical receiver, on IHP SG13G2 with sg13_lv MOS only. It forms the product k·x·y of the received data Vy and a slowly adapted weight Vx, and delivers it as a differential voltage across resistive loads. The data enters through capacitively coupled quasi-floating gates, and a range pin selects a data full scale of 250 mV or 500 mV peak differential at the same gate swing. A small sequencer, tap_ctrl, drives the range and settle pins at power-up and on each range change.
+tubular-tap is the tap-weight multiplier of an adaptive feed-forward equalizer for a 2.5 Gb/s optical receiver, on IHP SG13G2 with sg13_lv MOS only. It forms the product k·x·y of the received data Vy and a slowly adapted weight Vx, and delivers it as a differential voltage across resistive loads. The data enters through capacitively coupled quasi-floating gates, and a range pin selects a data full scale of 250 mV or 500 mV peak differential at the same gate swing. An enable pin powers the tap down when the equalizer does not use it. A small sequencer, tap_ctrl, drives the range and settle pins at power-up, on each range change and when the tap is enabled again.
 
 The figures below come from the sign-off run named in the section on electrical characteristics. Every block is drawn and every figure is taken with all five blocks extracted, and the lines between them carry the wire loads of the extracted macro.
 
@@ -22,9 +22,11 @@ Block diagram
    gp, gn ◄── reset PMOS while settle = 1 ◄── vbg                    │
          │         tail ◄── tail_mirror ◄── iref                     │
          │  bias_gen: vbg, vgc, vcmref                               │
+   enable ──► bias_gen: enable_b, switches on ibias, vbg, the vgc divider │
+         │  tail_mirror: iref to vss; cmfb: vbleed to vdd             │
    vss ──┴───────────────────────────────────────────────────────────┘
 
-   clk, rst_n, range_req ─► tap_ctrl ─► range, settle (to the tap), hold (to the correlator)
+   clk, rst_n, enable, range_req ─► tap_ctrl ─► range, settle (to the tap), hold (to the correlator)
 
 Each data-pair gate sums Vy through C_a, either Vy or VGC through C_b, and finds its DC level at vbg through a cut-off leakage element, two PMOS in anti-series biased in weak inversion by a source follower from the tail mirror's bias and bootstrapped to the gate's swing, so that it does not rectify the data. In the low range C_b is on Vy, and in the high range it is on VGC, so the gate sees half of the data and the full scale doubles. The reset PMOS joins each gate to vbg while settle is high, with a time constant of 0.1 to 0.3 µs, so that the gates store the mean of the data rather than its value at the instant of release.
 
@@ -62,7 +64,10 @@ Pins
      - CMOS, 1 resets the gates to vbg, held at least 2 µs
    * - iref
      - input
-     - 50 µA sunk into the tail mirror's diode
+     - 50 µA sunk into the tail mirror's diode, taken to vss while enable is low
+   * - enable
+     - input
+     - CMOS, 1 powers the tap up, also taken by tap_ctrl
    * - clk
      - input (tap_ctrl)
      - 156.25 MHz control clock, a sixteenth of the line rate
@@ -147,8 +152,11 @@ Positions are from the macro's lower-left corner.
    * - Wire loads
      - ``design/tubular_tap_wiring.spice``
      - ``make wiring``, from the extracted macro less the extracted blocks, for simulation of the top level as a schematic
+   * - Behavioural view
+     - ``build/views/tubular_tap.osdi`` and ``model/tubular_tap_corners.spice``
+     - ``make views``: OpenVAF compiles ``model/tubular_tap.va``, and ``model/va_parameters.py`` writes the corner cards from a sign-off run
 
-The GDS and the LEF are built, not kept in the repository.
+The GDS, the LEF and the compiled view are built, not kept in the repository.
 
 Operating conditions
 --------------------
@@ -224,7 +232,7 @@ Output noise density in the low range at the five corners, from ``.noise``. ngsp
 Sequencer
 ---------
 
-tap_ctrl (``rtl/tap_ctrl.sv``) runs on the 156.25 MHz control clock. Its counts are parameters, and the table gives their defaults. The reset is asserted at once and released through a two-stage synchroniser, and range_req passes through a two-stage synchroniser as well.
+tap_ctrl (``rtl/tap_ctrl.sv``) runs on the 156.25 MHz control clock. Its counts are parameters, and the table gives their defaults. The reset is asserted at once and released through a two-stage synchroniser, and enable and range_req pass through two-stage synchronisers as well.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +260,8 @@ tap_ctrl (``rtl/tap_ctrl.sv``) runs on the 156.25 MHz control clock. Its counts 
 
 During reset, settle and hold are high and range is 0. After the start-up interval settle falls, and hold follows after the guard time. A change of range_req raises hold, then settle, then moves range, holds settle for the settle interval, releases it, and releases hold after the guard time. A request that arrives during a sequence is served when the sequence ends, and hold then stays high into the next sequence. Range moves only while settle is high, so the switched half of each input capacitor changes plate while the gates are held at vbg.
 
+Enable passes through a two-stage synchroniser too. While it is low, settle and hold are high and range keeps its value. When it rises, settle is held for the start-up interval and released as after a reset, and a range request made while the tap was disabled is served when the start-up ends.
+
 The sequencer's figures are in the table of electrical characteristics (rows logic_bench, logic_reset, flow_setup, flow_hold and flow_violations). In the whole-circuit testbench behind the function rows, tap_ctrl runs in Icarus through ngspice's d_cosim, with its clock, reset and request fed through source resistors with 100 ps edges and its outputs driven onto range and settle by the kit's sg13g2_buf_2 cells on the tap's supply. The self-checking testbench runs tap_ctrl against a behavioural model of the gates at reset time constants of 0.1 and 0.3 µs and counts every miss of the sequence above. The reset test in Icarus counts unknown outputs at every clock edge from the first reset on. The stock OpenROAD flow takes tap_ctrl to a routed layout with CORNERS = slow fast (1.08 V at 125 °C and 1.32 V at −40 °C libraries) and a 5 % derate, and its script times the routed design one corner at a time. The flow's DRC is run without the kit's global density rules, which apply to a whole chip after fill and not to a block of about 100 µm.
 
 Behavioural model
@@ -266,6 +276,87 @@ Behavioural model
 where x is Vx over the weight's full scale (150 mV) and y is Vy over the range's full scale, after a first-order high-pass at f_lf. The product then passes a first-order pole at f_p, which shapes the harmonics. The output noise is a density from ``.noise`` and is an estimate. Gain, weight offset and the x²y and xy² terms are the ones the specification names. The x·y³ term is needed as well, because the transistors' distortion is almost all third harmonic, which neither x²y nor xy² can produce. The x³y term carries the bend of the gain against the weight, and the x³y³ term the growth of the third harmonic at large weight. For a data sine of amplitude A at weight x, the second harmonic is k·c_xyy·x·A²/2 and the third is k·(c_xyyy·x + c_xxxyyy·x³)·A³/4, each scaled by the pole at its own frequency.
 
 The model bench fits the parameters at each corner from short simulations of the whole circuit with every block extracted: a transient surface of 100 MHz data at three quarters of full scale at the nine weights in each range, an AC run for f_lf and f_p, and a ``.noise`` run. It then compares the model's THD at full-scale 100 MHz data and weight +FS in the high range with one transistor run of the same case, which the fit does not use, so the figure is a prediction in amplitude. The note on the behavioural model gives the fitting in more detail, and the long records made with the model.
+
+Verilog-A view
+--------------
+
+The Verilog-A view ``model/tubular_tap.va`` describes the tap by the equations of the behavioural model and has the ports of the pin table, in the netlist's order. ``make views`` compiles it with OpenVAF into ``build/views/tubular_tap.osdi``. Its parameters are model cards, one for each corner (``tubular_tap_tt``, ``tubular_tap_ss_cold``, ``tubular_tap_ss_hot``, ``tubular_tap_ff_cold``, ``tubular_tap_ff_hot``), in ``model/tubular_tap_corners.spice``, which ``model/va_parameters.py`` writes from the model, reset, cmfb and idd benches of a sign-off run. The file names the run its cards come from.
+
+The differential data passes a first-order high-pass at f_lf and the polynomial of the selected range, and the result passes a first-order pole with the white noise ahead of it. Each output is tied to vdd through r_load, and a current sink on each output carries out_cm_drop / r_load and half of the signal current, so the outputs sit out_cm_drop below vdd and their difference is the polynomial. The model bench measures f_pole with 100 fF on each output, and the view places its own pole so that together with r_load and c_fit_load the −3 dB point is f_pole. Other loads move the bandwidth through r_load much as they do in the transistors.
+
+Range, enable and settle switch at vdd/2, smoothed over v_soft for convergence. While settle is high, the data's high-pass moves to the reset time constant, as the reset switches hold the gates at vbg. While enable is low, the sinks, the remaining supply current and the noise are off, so the outputs sit at vdd through r_load, their difference is zero and no current is drawn from vdd. The iref pin is a resistor to vss of r_iref_on while enabled, which gives the input diode's 0.273 V at 50 µA (tt), and of r_iref_off while disabled. The reference current sets nothing in the view, and its figures hold at 50 µA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Value or source
+   * - k_low, k_high
+     - V
+     - model bench
+   * - x_os, c_xxy, c_xyy, c_xyyy, c_xxxy, c_xxxyyy (each with _low and _high)
+     -
+     - model bench
+   * - f_lf_low, f_lf_high
+     - Hz
+     - model bench
+   * - f_pole_low, f_pole_high
+     - Hz
+     - model bench, with c_fit_load on each output
+   * - noise_low, noise_high
+     - V/√Hz
+     - model bench, white density ahead of the pole
+   * - tau_reset_low, tau_reset_high
+     - s
+     - reset bench
+   * - out_cm_drop
+     - V
+     - cmfb bench, output common mode below vdd
+   * - supply_current
+     - A
+     - idd bench at tt less the 50 µA reference current, at every corner
+   * - weight_full_scale, data_full_scale_low, data_full_scale_high
+     - V
+     - 0.150, 0.250 and 0.500
+   * - r_load
+     - Ω
+     - 552
+   * - c_fit_load
+     - F
+     - 100 fF, the benches' load on each output
+   * - r_iref_on, r_iref_off
+     - Ω
+     - 5.46 k and 300
+   * - v_soft
+     - V
+     - 0.01
+   * - g_node
+     - S
+     - 1 mS, the scale of the two internal nodes
+
+The view holds in steady operation at its card's corner, with 50 µA of reference current, data up to the range's full scale, weights within ±150 mV and loads of about 100 fF on each output. The va bench compares it with the extracted transistors at tt, in the rows va_thd (high-range THD at full scale and full weight) and va_bandwidth (the low range's −3 dB bandwidth) of the table of electrical characteristics.
+
+The view does not describe the following:
+
+* noise other than the white density. The transistors' density rises below about 10 MHz, and the noise enters .noise only, so transient runs are noiseless.
+* start-up. The operating currents flow at any supply, and the view is at its operating point from the first time step.
+* the settle sequence. It holds no sequencer, and the release of settle leaves no offset on the gates. A change of range acts at once, with no charge moved between the input capacitors.
+* output offsets, mismatch, headroom and clipping beyond the fitted polynomial, and the change of gain with supply or reference current. Supply and temperature are those of the card's corner, and the supply current is the tt figure at every corner.
+* input capacitance. The data and weight pins draw no current.
+* the common-mode loop. The output common mode comes from fixed sink currents, so a resistive load moves it.
+
+The view is continuous-time, with no event functions, and runs in .op, .ac, .noise and .tran. It is instantiated in ngspice as below.
+
+.. code-block:: none
+
+   .control
+   pre_osdi build/views/tubular_tap.osdi
+   .endc
+   .include model/tubular_tap_corners.spice
+   ntap vdd vss vyp vyn vxp vxn outp outn range settle iref enable tubular_tap_tt
+
+Every parameter is a model parameter, so a changed set needs a model card of its own (``.model mytap tubular_tap k_low=...``), and the instance line takes none. A card whose f_pole lies above the pole of r_load and c_fit_load, or whose supply_current is below 2 out_cm_drop / r_load, stops the simulation, and ngspice then reports only an error in the OSDI set-up.
 
 Limitations
 -----------

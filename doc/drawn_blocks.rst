@@ -58,6 +58,47 @@ the string into 38 such units; across the 2.6 µm between the two units a
 gradient is far below the units' own mismatch, so they are drawn side by
 side between dummies instead.
 
+Enable switches
+---------------
+
+The enable pin powers the tap down through five switches and the inverter
+that drives enable_b. Each is drawn in free space beside the node it
+switches, so the matched patterns above keep their devices and their places,
+and each switch adds only a short stub of wiring to a bias node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Block
+     - Place
+   * - xoff_ibias, xinv_en_p
+     - Bias generator
+     - in the PMOS mirror's well right of the icm line, on one gate strap,
+       with xoff_ibias's drain on the end of the mirror's gate bar
+   * - xinv_en_n, xoff_vbg
+     - Bias generator
+     - over the substrate tie above the well, with xoff_vbg's drain up on
+       the VBG bus
+   * - xon_gc
+     - Bias generator
+     - in a well of its own right of the VGC divider's heads, between the
+       vdd line and the top of r1
+   * - xoff
+     - Tail mirror
+     - lower left corner below the side lines, drain on the iref line and
+       source on the vss rail
+   * - xoff
+     - CMFB
+     - in the mirror's well above its left vbleed stripe, source on the next
+       vdd stripe
+
+xon_gc sits at the vdd end of the VGC divider, so the four units and their
+dummies stay one row and VGC is still taken between r1 and r2. enable and
+enable_b climb through the bias generator in metal 3 from its bottom edge,
+between the VCMREF string and the icm line, away from the VBG and VGC lines
+on its left edge. enable_b turns east under the divider to xon_gc in metal 2.
+
 The macro
 ---------
 
@@ -71,6 +112,13 @@ The outputs run in one metal 4 track each over the core's top edge to the
 CMFB's sense taps and the loads, and leave the macro in metal 5 at its top
 edge. vss is a rail along the bottom edge and vdd along the top, with a
 metal 5 spine down the right edge to the bias generator's vdd rail.
+
+enable enters at a metal 4 pin on the bottom edge right of settle. It runs
+in metal 2 along the bottom channel, below the bias tracks, to the bias
+generator, and up the macro's left edge in metal 3 to the CMFB's left side.
+enable_b runs from the bias generator to the tail mirror's switch in metal 2
+between the mirror's bottom rail and the iref track, and rises to the switch
+in metal 4 over the mirror's rail.
 
 Wire loads between the blocks
 -----------------------------
@@ -93,20 +141,20 @@ bias lines).
      - In the blocks, fF
      - Between, fF
    * - tail
-     - 281.1
+     - 281.2
      - 278.7
-     - 2.39
+     - 2.43
    * - vbg
-     - 49.5
-     - 47.0
+     - 50.0
+     - 47.5
      - 2.53
    * - vgc
      - 28.1
      - 26.3
      - 1.78
    * - vbleed
-     - 23.6
-     - 18.4
+     - 23.9
+     - 18.7
      - 5.19
    * - ota_tail
      - 26.2
@@ -117,17 +165,21 @@ bias lines).
      - 25.8, 24.7
      - 6.30, 6.24
    * - vcmref
-     - 44.8
-     - 27.4
-     - 17.37
+     - 45.4
+     - 27.9
+     - 17.50
    * - ibias, icm
-     - 55.7, 43.5
-     - 40.0, 23.0
-     - 15.73, 20.50
+     - 56.5, 47.6
+     - 40.6, 23.7
+     - 15.94, 23.93
    * - iref
-     - 379.7
-     - 362.9
-     - 16.83
+     - 385.7
+     - 364.5
+     - 21.15
+   * - enable, enable_b
+     - 41.8, 29.1
+     - 5.0, 11.4
+     - 36.78, 17.75
 
 Largest parasitics of the sensitive nets in the extracted macro (Magic,
 capacitance only, every capacitor on the net summed):
@@ -148,11 +200,11 @@ capacitance only, every capacitor on the net summed):
      - 41.7, 41.6
      - 12.5 to the tail, then 8.1 between them
    * - tail
-     - 281.1
-     - 151.3 to vss, 91.9 to iref (the tail mirror's drains over its gate straps)
+     - 281.2
+     - 151.2 to vss, 92.0 to iref (the tail mirror's drains over its gate straps)
    * - vbg
-     - 49.5
-     - 24.8 to vss, 5.7 to vdd
+     - 50.0
+     - 24.9 to vss, 5.7 to vdd
 
 A capacitance between outp and outn counts twice for the differential signal.
 Of the 8.5 fF between them, 4.7 fF lie in the core, 0.9 fF in the load and

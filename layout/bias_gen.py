@@ -17,6 +17,8 @@ REP_RES_W, REP_RES_L = 1.0, 11.0
 GC_W, GC_L = 0.5, 58.0
 CM_W, CM_L, CM_UNITS = 2.0, 4.0, 19
 VBG_CAP, VGC_CAP, VCM_CAP = 36.0, 32.0, 36.0
+SWITCH_L, INV_P_W, INV_N_W, OFF_IBIAS_W, OFF_VBG_W = 0.13, 1.0, 0.5, 1.0, 1.0
+ON_GC_W, ON_GC_FINGERS = 10.0, 2
 
 # resistor units: salblock 0.5 um apart, over the 0.42 um rule
 GC_PITCH = GC_W + 0.9
@@ -31,12 +33,22 @@ VBG_LINE = (0.5, 1.3)
 VGC_LINE = (1.6, 2.0)
 # vgc and vbg leave the left edge level with the core's pins when the two blocks' bottoms align
 VGC_PIN, VBG_PIN = 8.2, 23.2
+# enable and enable_b climb from the bottom edge between the vcmref string and the icm line
+ENABLE_LINE, ENABLE_B_LINE = (36.0, 36.4), (37.0, 37.4)
 
 draw.begin("bias_gen")
 
 
 def riser(x, y, high):
     stack(x - 0.2, y - 0.2, x + 0.2, y + 0.2, 1, high)
+
+
+def gate_via(x1, x2, v):
+    """gate strap over x1..x2 from v, its contact under a via1 pad; returns the pad's x"""
+    middle = gate_contact(None, x1, x2, v)
+    rect("m1", middle - 0.15, v + 0.05, middle + 0.15, v + 0.35)
+    rect("via1", middle - 0.095, v + 0.105, middle + 0.095, v + 0.295)
+    return middle
 
 
 def mirror_pattern():
@@ -288,6 +300,69 @@ rect("via2", ICM_X - 0.095, NY + 0.305, ICM_X + 0.095, NY + 0.495)
 rect("m3", ICM_X - 0.2, 0, ICM_X + 0.2, NY + 0.6)
 rect("m3", VCMREF_LINE[0], 0, VCMREF_LINE[1], NY + 1.2)
 
+# enable: inverter pmos and the ibias switch in the well right of the icm line, on one gate strap
+off_ibias = Mos("pmos", OFF_IBIAS_W, SWITCH_L)
+inv_p = Mos("pmos", INV_P_W, SWITCH_L)
+PY = GATE_BAR[1] + 0.95
+OX = ICM_X + 0.45
+IX = OX + off_ibias.width + 0.79
+place(off_ibias.cell, shift(OX, PY))
+place(inv_p.cell, shift(IX, PY))
+rect("m1", OX + off_ibias.stripe(1) - 0.08, GATE_BAR[1] - 0.15, IX + inv_p.stripe(0) + 0.08, GATE_BAR[1] + 0.25)
+for x in (OX + off_ibias.stripe(1), IX + inv_p.stripe(0)):
+    rect("m1", x - 0.08, GATE_BAR[1], x + 0.08, PY + 0.1)
+bar_end = MX + sum(mirror.poly(len(PATTERN) - 1)) / 2 + 0.13
+x = OX + off_ibias.stripe(0)
+rect("m1", bar_end - 0.16, GATE_BAR[0] + 0.1, bar_end, PY - 0.2)
+rect("m1", bar_end - 0.16, PY - 0.5, x + 0.08, PY - 0.2)
+rect("m1", x - 0.08, PY - 0.5, x + 0.08, PY + 0.1)
+gates = [(x + switch.poly(0)[0], x + switch.poly(0)[1]) for x, switch in ((OX, off_ibias), (IX, inv_p))]
+end = PY + OFF_IBIAS_W
+for x1, x2 in gates:
+    rect("poly", x1, end, x2, end + 0.3)
+x = gate_via(gates[0][0] - 0.085, gates[1][1] + 0.085, end + 0.2)
+rect("m2", ENABLE_LINE[0], end + 0.25, x + 0.15, end + 0.55)
+stack(ENABLE_LINE[0], end + 0.2, ENABLE_LINE[1], end + 0.6, 2, 3)
+drain = IX + inv_p.stripe(1)
+via1_on_stripe(None, drain, PY + 0.5)
+rect("m2", ENABLE_B_LINE[0], PY + 0.35, drain + 0.105, PY + 0.65)
+stack(ENABLE_B_LINE[0], PY + 0.3, ENABLE_B_LINE[1], PY + 0.7, 2, 3)
+
+# inverter nmos and the vbg switch over the tie, sources down to it
+inv_n = Mos("nmos", INV_N_W, SWITCH_L)
+off_vbg = Mos("nmos", OFF_VBG_W, SWITCH_L)
+INV_N = (ENABLE_LINE[0] - 1.8, TIE[1] + 0.7)
+OFF_VBG = (INV_N[0] - 3.2, VBG_BUS[0] - 1.75)
+for switch, (x, y) in ((inv_n, INV_N), (off_vbg, OFF_VBG)):
+    place(switch.cell, shift(x, y))
+    rect("m1", x + switch.stripe(0) - 0.08, TIE[1] - 0.1, x + switch.stripe(0) + 0.08, y + 0.1)
+x, y = INV_N
+drain = x + inv_n.stripe(1)
+via1_on_stripe(None, drain, y + INV_N_W / 2)
+rect("m2", drain - 0.105, y + INV_N_W / 2 - 0.15, ENABLE_B_LINE[1], y + INV_N_W / 2 + 0.15)
+stack(ENABLE_B_LINE[0], y + INV_N_W / 2 - 0.2, ENABLE_B_LINE[1], y + INV_N_W / 2 + 0.2, 2, 3)
+gate = x + inv_n.poly(0)[0], x + inv_n.poly(0)[1]
+end = y + INV_N_W
+rect("poly", gate[0], end, gate[1], end + 0.3)
+x = gate_via(gate[0] - 0.085, gate[1] + 0.085, end + 0.2)
+rect("m2", x - 0.15, end + 0.25, ENABLE_LINE[1], end + 0.55)
+stack(ENABLE_LINE[0], end + 0.2, ENABLE_LINE[1], end + 0.6, 2, 3)
+ENABLE_TOP = end + 0.6
+# the vbg switch's drain rises to the vbg bus, so its gate is contacted below and to the right
+x, y = OFF_VBG
+drain = x + off_vbg.stripe(1)
+rect("m1", drain - 0.08, y + OFF_VBG_W - 0.1, drain + 0.08, sum(VBG_BUS) / 2)
+via1_on_stripe(None, drain, sum(VBG_BUS) / 2)
+gate = x + off_vbg.poly(0)[0], x + off_vbg.poly(0)[1]
+rect("poly", gate[0], y - 0.3, gate[1], y)
+rect("poly", gate[0], y - 0.6, x + off_vbg.width + 0.34, y - 0.22)
+pad = x + off_vbg.width + 0.09
+rect("cont", pad - 0.08, y - 0.49, pad + 0.08, y - 0.33)
+rect("m1", pad - 0.15, y - 0.56, pad + 0.15, y - 0.26)
+rect("via1", pad - 0.095, y - 0.505, pad + 0.095, y - 0.315)
+rect("m2", pad - 0.15, y - 0.56, ENABLE_B_LINE[1], y - 0.26)
+stack(ENABLE_B_LINE[0], y - 0.61, ENABLE_B_LINE[1], y - 0.21, 2, 3)
+
 # vss from the tie up between the top capacitors to the top rail
 stack(VSS_LINE[0], TIE[0], VSS_LINE[1], TIE[1], 1, 4)
 
@@ -316,6 +391,12 @@ for j in (0, 5):
         rect("via1", (x1 + x2) / 2 - 0.095, (y1 + y2) / 2 - 0.095, (x1 + x2) / 2 + 0.095, (y1 + y2) / 2 + 0.095)
     rect("m2", gc_head(j, False)[0], GC_ROWS[j] + 0.05, gc_head(j, True)[2], GC_ROWS[j] + GC_W - 0.05)
 
+# enable and enable_b lines, enable_b on under the divider to xon_gc
+ENABLE_B_Y = GC_Y - 0.9
+rect("m3", ENABLE_LINE[0], 0, ENABLE_LINE[1], ENABLE_TOP)
+rect("m3", ENABLE_B_LINE[0], 0, ENABLE_B_LINE[1], ENABLE_B_Y + 0.2)
+stack(ENABLE_B_LINE[0], ENABLE_B_Y - 0.2, ENABLE_B_LINE[1], ENABLE_B_Y + 0.2, 2, 3)
+
 # vgc: from the r1-r2 joint down the left edge to its pin, and along the band to xc_vgc
 VGC_Y = GC_ROWS[1] + GC_PITCH / 2 + GC_W / 2
 head_x = gc_head(1, False)[0]
@@ -333,11 +414,36 @@ rect("m2", VGC_LINE[0], VGC_TAP[0], VGC_X + 1.6, VGC_TAP[1])
 stack(VGC_X + 0.98, VGC_TAP[0], VGC_X + 1.6, VGC_TAP[1], 2, 6)
 rect("tm1", VGC_X + 0.4, VGC_TAP[0] - 0.45, VGC_X + 2.2, CAP_Y + 1.2)
 
-# vdd to r1 and vss from r4, at the right heads; r4 reaches vss through the bottom plate of xc_vgc, tied to the rail above
+# vdd to r1 through xon_gc beside the right heads, and vss from r4; r4 reaches vss through the bottom plate of
+# xc_vgc, tied to the rail above
+on_gc = Mos("pmos", ON_GC_W, SWITCH_L, ON_GC_FINGERS)
 x1, y1, x2, y2 = gc_head(1, True)
-riser((x1 + x2) / 2, (y1 + y2) / 2, 3)
-rect("m3", (x1 + x2) / 2 - 0.2, (y1 + y2) / 2 - 0.2, VDD_LINE[1], (y1 + y2) / 2 + 0.2)
-VDD_TOP = (y1 + y2) / 2 + 0.2
+GC_TOP = (y1 + y2) / 2
+riser((x1 + x2) / 2, GC_TOP, 2)
+ON_X, ON_Y = x2 + 2.4, GC_TOP - 0.05
+place(on_gc.cell, shift(ON_X, ON_Y))
+drain = ON_X + on_gc.stripe(1)
+via1_on_stripe(None, drain, GC_TOP + 0.1)
+rect("m2", (x1 + x2) / 2 - 0.2, GC_TOP - 0.2, drain + 0.15, GC_TOP + 0.25)
+TAP = (ON_Y - 1.7, ON_Y - 1.1)
+for k in (0, 2):
+    x = ON_X + on_gc.stripe(k)
+    rect("m1", x - 0.08, TAP[1] - 0.1, x + 0.08, ON_Y + 0.1)
+rect("m1", ON_X + on_gc.stripe(0) - 0.08, TAP[1] - 0.1, ON_X + on_gc.stripe(2) + 0.08, TAP[1] + 0.4)
+ntap(ON_X - 0.2, TAP[0], ON_X + on_gc.width + 0.8, TAP[1])
+rect("nwell", ON_X - 0.6, TAP[0] - 0.4, ON_X + on_gc.width + 1.2, ON_Y + ON_GC_W / ON_GC_FINGERS + 0.31)
+stack(ON_X + on_gc.width + 0.2, TAP[0], ON_X + on_gc.width + 0.8, TAP[1], 1, 3)
+rect("m3", ON_X + on_gc.width + 0.2, TAP[0], VDD_LINE[1], TAP[1])
+VDD_TOP = TAP[1]
+end = ON_Y + ON_GC_W / ON_GC_FINGERS
+for k in range(ON_GC_FINGERS):
+    x1, x2 = ON_X + on_gc.poly(k)[0], ON_X + on_gc.poly(k)[1]
+    rect("poly", x1, end, x2, end + 0.3)
+x = gate_via(ON_X + on_gc.poly(0)[0], ON_X + on_gc.poly(ON_GC_FINGERS - 1)[1], end + 0.2)
+ENABLE_B_X = ON_X + on_gc.width + 1.6
+rect("m2", ENABLE_B_LINE[0], ENABLE_B_Y - 0.15, ENABLE_B_X + 0.15, ENABLE_B_Y + 0.15)
+rect("m2", x - 0.15, end + 0.25, ENABLE_B_X + 0.15, end + 0.55)
+rect("m2", ENABLE_B_X - 0.15, ENABLE_B_Y - 0.15, ENABLE_B_X + 0.15, end + 0.55)
 x1, y1, x2, y2 = gc_head(4, True)
 riser((x1 + x2) / 2, (y1 + y2) / 2, 5)
 rect("m5", (x1 + x2) / 2 - 0.2, (y1 + y2) / 2, (x1 + x2) / 2 + 0.2, CAP_Y)
@@ -383,5 +489,7 @@ label("icm", "m3", ICM_X, 0.3)
 label("vcmref", "m3", sum(VCMREF_LINE) / 2, 0.3)
 label("vbg", "m3", 0.3, VBG_PIN)
 label("vgc", "m2", 0.3, VGC_PIN)
+label("enable", "m3", sum(ENABLE_LINE) / 2, 0.3)
+label("enable_b", "m3", sum(ENABLE_B_LINE) / 2, 0.3)
 
 draw.write()

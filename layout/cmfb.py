@@ -12,6 +12,7 @@ FEED_CAP = 2.6
 COMP_CAP = 10.0
 INPUT_W, INPUT_L, INPUT_FINGERS = 3.0, 2.0, 2
 MIRROR_W, MIRROR_L, MIRROR_FINGERS = 16.0, 1.0, 2
+OFF_W, OFF_L = 0.5, 0.13
 
 WIDTH = 25.4
 RAIL = 0.6
@@ -89,6 +90,22 @@ for x in (MIRROR_X - 0.21 - mirror_dummy.width, MIRROR_X + mirror.width + 0.21):
     gate_contact(None, x + mirror_dummy.poly(0)[0], x + mirror_dummy.poly(0)[1], MIRROR_Y + mirror.finger + 0.15)
     rect("m1", x + 0.07, MIRROR_Y, x + mirror_dummy.width - 0.07, VDD_RAIL[0] + 0.1)
 
+# off switch over the mirror's left vbleed stripe, source to the next vdd stripe, gate out to the left edge
+switch = Mos("pmos", OFF_W, OFF_L)
+OFF_Y = MIRROR_Y + mirror.finger + 0.95
+x0 = MIRROR_X
+place(switch.cell, shift(x0, OFF_Y))
+rect("m1", x0 + switch.stripe(0) - 0.08, OFF_Y - 1.05, x0 + switch.stripe(0) + 0.08, OFF_Y + 0.1)
+rect("m1", x0 + switch.stripe(1) - 0.08, OFF_Y + 0.05, MIRROR_X + mirror.stripe(1) + 0.08, OFF_Y + 0.35)
+gate = x0 + switch.poly(0)[0], x0 + switch.poly(0)[1]
+end = OFF_Y + OFF_W
+rect("poly", gate[0], end, gate[1], end + 0.3)
+enable_x = gate_contact(None, gate[0] - 0.085, gate[1] + 0.085, end + 0.2)
+ENABLE_Y = end + 0.4
+rect("m1", enable_x - 0.15, ENABLE_Y - 0.15, enable_x + 0.15, ENABLE_Y + 0.15)
+rect("via1", enable_x - 0.095, ENABLE_Y - 0.095, enable_x + 0.095, ENABLE_Y + 0.095)
+rect("m2", 0, ENABLE_Y - 0.15, enable_x + 0.15, ENABLE_Y + 0.15)
+
 # diode: from the pair's middle stripe over to the mirror's gate
 diode_x = PAIR_X + pair.stripe(2)
 rect("m1", middle - 0.13, DIODE_JOG[0], diode_x + 0.08, DIODE_JOG[1])
@@ -158,5 +175,6 @@ label("vss", "m2", WIDTH / 2, RAIL / 2)
 label("vbleed", "m3", centre(VBLEED_X), 0.3)
 label("vcmref", "m3", vcmref_pads[0], 0.3)
 label("ota_tail", "m3", tail_x, 0.3)
+label("enable", "m2", 0.3, ENABLE_Y)
 
 draw.write()

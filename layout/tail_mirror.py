@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import centre, cut_array, label, Mos, place, placed, ptap, rect, shift, stack, via1_on_stripe  # noqa: E402
+from draw import centre, cut_array, gate_contact, label, Mos, place, placed, ptap, rect, shift, stack, via1_on_stripe  # noqa: E402
 import draw  # noqa: E402
 
 # units of 12 um by 1 um on each output, as in the schematic
@@ -19,6 +19,9 @@ GATE_STRAP = (UNIT_W + 0.35, UNIT_W + 0.65)
 STRAP, TAIL_BAR = 2.0, 3.0
 SIDE_LINE, SIDE_GAP = 0.6, 0.4
 LEFT_NETS, RIGHT_NETS = ("iref", "icm"), ("ota_tail", "ibias")
+# off switch on iref, in the corner below the side lines
+OFF_W, OFF_L = 2.0, 0.13
+OFF_Y = 2.0
 
 
 def arrangement():
@@ -181,6 +184,25 @@ for net, boxes in port_tracks.items():
     edge = -EDGE if net in LEFT_NETS else EDGE
     rect("m2", min(x1, edge), box.bottom, max(x2, edge), box.top)
     label(net, "m2", edge - 0.3 * edge / EDGE, centre((box.bottom, box.top)))
+
+# off switch: source down to the rail, drain to the iref line, gate to a metal4 pad that the macro reaches from below
+switch = Mos("nmos", OFF_W, OFF_L)
+x0 = -EDGE + 0.29
+place(switch.cell, shift(x0, OFF_Y))
+rect("m1", x0 + switch.stripe(0) - 0.08, STRIP - 0.1, x0 + switch.stripe(0) + 0.08, OFF_Y + 0.1)
+drain = x0 + switch.stripe(1)
+via1_on_stripe(None, drain, OFF_Y + 1.0)
+x1, x2 = line("iref")
+rect("m2", drain - 0.105, OFF_Y + 0.8, x2, OFF_Y + 1.2)
+stack(x1, OFF_Y + 0.8, x2, OFF_Y + 1.2, 2, 3)
+rect("m3", x1, OFF_Y + 0.8, x2, min(box.bottom for box in port_tracks["iref"]))
+gate = x0 + switch.poly(0)[0], x0 + switch.poly(0)[1]
+end = OFF_Y + OFF_W
+rect("poly", gate[0], end, gate[1], end + 0.3)
+pad = gate_contact(None, x0 - 0.05, gate[1], end + 0.25)
+stack(pad - 0.25, end + 0.2, pad + 0.25, end + 0.7, 1, 4)
+label("enable_b", "m4", pad, end + 0.45)
+
 label("tail", "m3", 0, centre(BAR))
 label("vss", "m2", 0, centre(strips[0]))
 

@@ -56,7 +56,7 @@ bias, bias_box = block("bias_gen", CORE_HALF + GAP, CORE_BOTTOM)
 # outline and channels
 LEFT, RIGHT = mirror_box.left - 4.0, bias_box.right + 4.0
 TOP = cmfb_box.top + 3.0
-BOTTOM_TRACKS = {"iref": -81.0, "ibias": -82.2, "icm": -83.4}
+BOTTOM_TRACKS = {"iref": -81.0, "ibias": -82.2, "icm": -83.4, "enable": -84.6}
 BOTTOM = -88.0
 VSS_RAIL = (BOTTOM, BOTTOM + 2.0)
 VDD_RAIL = (TOP - 2.0, TOP)
@@ -166,6 +166,27 @@ pad(*IREF_CORE, 2, 5, half=0.15, long=0.25)
 rect("m2", 0.15, -54.2, IREF_CORE[0] + 0.15, -53.9)
 rect("m1", 0.15, -54.2, 0.65, -53.95)
 rect("via1", 0.305, -54.17, 0.495, -53.98)
+
+# enable from its pin along the bottom channel to the bias generator and up the left edge to the cmfb,
+# enable_b from the bias generator to the tail mirror's switch under the mirror's bottom rail
+ENABLE_X, ENABLE_COLUMN, ENABLE_B_Y = 13.6, LEFT + 0.6, mirror_box.bottom - 1.47
+y = BOTTOM_TRACKS["enable"]
+vline("m4", ENABLE_X, BOTTOM, y, 0.4)
+pad(ENABLE_X, y, 2, 4)
+label("enable", "m4", ENABLE_X, BOTTOM + 0.3)
+hline("m2", ENABLE_COLUMN - 0.3, bias["enable"][0] + 0.3, y, 0.4)
+pad(bias["enable"][0], y, 2, 3)
+vline("m3", bias["enable"][0], y, bias["enable"][1], 0.4)
+pad(ENABLE_COLUMN, y, 2, 3)
+vline("m3", ENABLE_COLUMN, y, cmfb["enable"][1], 0.4)
+pad(ENABLE_COLUMN, cmfb["enable"][1], 2, 3)
+hline("m2", ENABLE_COLUMN - 0.3, cmfb["enable"][0], cmfb["enable"][1], 0.3)
+x = bias["enable_b"][0]
+vline("m3", x, bias["enable_b"][1], ENABLE_B_Y, 0.4)
+pad(x, ENABLE_B_Y, 2, 3)
+hline("m2", mirror["enable_b"][0] - 0.3, x + 0.3, ENABLE_B_Y, 0.4)
+pad(mirror["enable_b"][0], ENABLE_B_Y, 2, 4)
+vline("m4", mirror["enable_b"][0], ENABLE_B_Y, mirror["enable_b"][1], 0.5)
 
 # inputs
 for net in ("vyp", "vyn"):

@@ -21,6 +21,8 @@ NETS = {
     "ibias": [("tail_mirror", "ibias"), ("bias_gen", "ibias")],
     "icm": [("tail_mirror", "icm"), ("bias_gen", "icm")],
     "iref": [("gilbert_core", "iref"), ("tail_mirror", "iref")],
+    "enable": [("bias_gen", "enable"), ("cmfb", "enable")],
+    "enable_b": [("bias_gen", "enable_b"), ("tail_mirror", "enable_b")],
 }
 PORTS = " ".join(NETS) + " vss"
 

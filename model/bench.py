@@ -68,6 +68,7 @@ def surface_deck(name, header, netlist):
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {{vdd}}
+venable enable_drive vdd 0
 vrange range_drive 0 {{{high}*vdd}}
 vsettle settle_drive 0 0
 
@@ -111,6 +112,7 @@ def response_deck(header, netlist):
 
 .param high=0
 vsupply vdd 0 {{vdd}}
+venable enable_drive vdd 0
 vrange range_drive 0 {{high*vdd}}
 vsettle settle_drive 0 0
 
@@ -135,6 +137,7 @@ def thd_deck(header, netlist):
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {{vdd}}
+venable enable_drive vdd 0
 vrange range_drive 0 {{vdd}}
 vsettle settle_drive 0 0
 

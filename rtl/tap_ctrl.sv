@@ -2,13 +2,14 @@
 
 module tap_ctrl #(
   // counts of the 156.25 MHz control clock (6.4 ns)
-  parameter int STARTUP_CYCLES = 360,  // 2.304 us of settle after reset
+  parameter int STARTUP_CYCLES = 360,  // 2.304 us of settle after reset or enable
   parameter int LEAD_CYCLES = 4,       // hold before settle, settle before range
   parameter int SETTLE_CYCLES = 320,   // 2.048 us of settle after the switch
   parameter int GUARD_CYCLES = 32      // 205 ns from settle low to hold low
 ) (
   input  logic clk,
   input  logic rst_n,
+  input  logic enable,
   input  logic range_req,
   output logic range,
   output logic settle,
@@ -41,14 +42,22 @@ module tap_ctrl #(
 
   assign reset_n = reset_sync[1];
 
-  // range request from another clock domain
+  // enable and range request from other clock domains
+  logic [1:0] enable_sync;
   logic [1:0] request_sync;
+  logic enabled;
   logic request;
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) request_sync <= 2'b00;
-    else request_sync <= {request_sync[0], range_req};
+    if (!reset_n) begin
+      enable_sync <= 2'b00;
+      request_sync <= 2'b00;
+    end else begin
+      enable_sync <= {enable_sync[0], enable};
+      request_sync <= {request_sync[0], range_req};
+    end
 
+  assign enabled = enable_sync[1];
   assign request = request_sync[1];
 
   // sequence
@@ -58,6 +67,12 @@ module tap_ctrl #(
       count <= '0;
       target <= 1'b0;
       range <= 1'b0;
+      settle <= 1'b1;
+      hold <= 1'b1;
+    end else if (!enabled) begin
+      // powered down, range kept for the start-up that follows
+      state <= STARTUP;
+      count <= '0;
       settle <= 1'b1;
       hold <= 1'b1;
     end else begin

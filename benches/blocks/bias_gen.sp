@@ -4,6 +4,7 @@ tubular-tap tail voltage set through vbg, after settle is released
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
+venable enable_drive vdd 0
 vrange range_drive 0 0
 vsettle settle_drive 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 

@@ -5,6 +5,7 @@ tubular-tap quad decomposition at nine weights and 100 MHz: gm of each quad devi
 
 .param wx=0
 vsupply vdd 0 {vdd}
+venable enable_drive vdd 0
 vrange range_drive 0 0
 vsettle settle_drive 0 0
 vyps yps 0 dc {vdd-0.3} ac 0.5

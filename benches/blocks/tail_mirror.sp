@@ -7,12 +7,12 @@ vsupply vdd 0 {vdd}
 
 * the blocks and wire loads of the top level, the tail read through vtail
 xcore vyp vyn vxp vxn outp outn tail_core vgc vbg iref range settle vdd 0 gilbert_core
-xbias vdd 0 ibias icm vbg vgc vcmref bias_gen
-xmirror iref tail ota_tail ibias icm 0 tail_mirror
+xbias vdd 0 ibias icm vbg vgc vcmref vdd enable_b bias_gen
+xmirror iref tail ota_tail ibias icm enable_b 0 tail_mirror
 xload vdd outp outn vbleed load
-xcmfb vdd 0 outp outn vcmref vbleed ota_tail cmfb
+xcmfb vdd 0 outp outn vcmref vbleed ota_tail vdd cmfb
 vtail tail_core tail 0
-xwiring tail vbg vgc vbleed ota_tail outp outn vcmref ibias icm iref 0 tubular_tap_wiring
+xwiring tail vbg vgc vbleed ota_tail outp outn vcmref ibias icm iref vdd enable_b 0 tubular_tap_wiring
 
 * reference current with its shunt
 iref vdd iref 50u

@@ -8,6 +8,7 @@ module reset_tb;
 
   logic clk = 1'b0;
   logic rst_n;
+  logic enable;
   logic range_req;
   logic range;
   logic settle;
@@ -49,16 +50,18 @@ module reset_tb;
   endtask
 
   initial begin
-    // supply up with reset and request unknown
+    // supply up with reset, enable and request unknown
     after(3, 1.7);
     rst_n = 1'b0;
     after(10, 2.9);
     rst_n = 1'b1;
 
-    // start-up and idle with the request still unknown
+    // start-up and idle with enable and request still unknown
     after(500, 0.0);
     range_req = 1'b0;
-    after(100, 4.3);
+    after(20, 1.9);
+    enable = 1'b1;
+    after(80, 4.3);
     range_req = 1'b1;
 
     // reset in the middle of the switch's settle, request lost again
@@ -71,6 +74,20 @@ module reset_tb;
     range_req = 1'b0;
     after(500, 2.3);
     range_req = 1'b1;
+    after(1000, 0.0);
+
+    // disabled with a request waiting, then reset and enable lost together
+    after(10, 2.2);
+    enable = 1'b0;
+    after(40, 3.1);
+    range_req = 1'b0;
+    after(100, 2.7);
+    rst_n = 1'b0;
+    enable = 1'bx;
+    after(8, 1.3);
+    rst_n = 1'b1;
+    after(30, 4.1);
+    enable = 1'b1;
     after(1000, 0.0);
 
     $display("unknown_outputs = %0d", unknown_outputs);

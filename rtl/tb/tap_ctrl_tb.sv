@@ -42,16 +42,19 @@ module tap_ctrl_tb;
 
   localparam real PERIOD = 6.4;
   localparam real STARTUP_SETTLE = 2300.0;
+  localparam real STARTUP_LATEST = 2340.0;
   localparam real SWITCH_SETTLE = 2000.0;
   localparam real GUARD = 204.8;
   localparam real GATE_LIMIT_MV = 2.0;
   localparam real VDD_MAX = 1.32;
   localparam int SEQUENCE_WAIT = 2000;
   localparam int STEADY_WAIT = 2000;
-  localparam int CYCLE_LIMIT = 60000;
+  localparam int DISABLED_WAIT = 300;
+  localparam int CYCLE_LIMIT = 150000;
 
   logic clk = 1'b0;
   logic rst_n;
+  logic enable;
   logic range_req;
   logic range;
   logic settle;
@@ -71,6 +74,25 @@ module tap_ctrl_tb;
   int output_moves = 0;
 
   always #(PERIOD / 2) clk = ~clk;
+
+  // enable on the last four edges, newest in bit 0; the sequence acts on bit 2, behind its synchroniser
+  logic [3:0] enable_seen = 4'b1111;
+
+  // states that took a disable, and states that enable rose in
+  string state_names[6] = '{"STARTUP", "GUARD", "IDLE", "FREEZE", "LEAD", "SETTLE"};
+  bit [5:0] fell_in = '0;
+  bit [5:0] rose_in = '0;
+
+  function automatic int state_index();
+    foreach (state_names[i]) if (dut.state.name() == state_names[i]) return i;
+    $fatal(1, "state %0d has no name", dut.state);
+  endfunction
+
+  always @(posedge clk) begin
+    enable_seen = {enable_seen[2:0], enable};
+    if (enable_seen[1:0] == 2'b01) rose_in[state_index()] = 1'b1;
+    if (enable_seen[3:2] == 2'b10) fell_in[state_index()] = 1'b1;
+  end
 
   always @(posedge clk) begin
     cycles++;
@@ -100,7 +122,8 @@ module tap_ctrl_tb;
   endtask
 
   // edge times
-  realtime reset_released;
+  realtime started;
+  string start_cause;
   realtime settle_rose;
   realtime settle_fell;
   realtime range_switched;
@@ -109,7 +132,14 @@ module tap_ctrl_tb;
   bit starting = 1'b0;
 
   always @(posedge rst_n) begin
-    reset_released = $realtime;
+    started = $realtime;
+    start_cause = "reset release";
+    starting = 1'b1;
+  end
+
+  always @(posedge enable) begin
+    started = $realtime;
+    start_cause = "enable";
     starting = 1'b1;
   end
 
@@ -129,17 +159,23 @@ module tap_ctrl_tb;
     if (watching) begin
       if ({range, settle, hold} !== {last_range, last_settle, last_hold}) output_moves++;
 
+      if (enable_seen[2] === 1'b0) begin
+        if (settle !== 1'b1 || hold !== 1'b1) fail("settle or hold low while disabled");
+        if (range !== last_range) fail("range moved while disabled");
+      end
+
       if (range !== last_range) begin
         range_moves++;
         if (!(last_settle && last_hold && settle && hold)) fail("range moved while settle or hold was low");
       end
 
-      if (settle && !last_settle && !last_hold) fail("settle rose while hold was low");
+      // both rise at once when the tap is disabled
+      if (settle && !last_settle && !last_hold && enable_seen[2] !== 1'b0) fail("settle rose while hold was low");
 
       if (!settle && last_settle) begin
         if (starting) begin
-          if (shorter(settle_fell - reset_released, STARTUP_SETTLE))
-            fail($sformatf("settle held %0.1f ns after reset release", settle_fell - reset_released));
+          if (shorter(settle_fell - started, STARTUP_SETTLE) || settle_fell - started > STARTUP_LATEST)
+            fail($sformatf("settle held %0.1f ns after %s", settle_fell - started, start_cause));
           starting = 1'b0;
         end else if (range_switched < settle_rose) begin
           fail("settle pulse without a range switch");
@@ -182,6 +218,13 @@ module tap_ctrl_tb;
     if (hold !== level) fail($sformatf("hold never went to %b", level));
   endtask
 
+  // enable low across the given number of clock edges
+  task automatic disable_for(int edges);
+    enable = 1'b0;
+    after(edges, 1.1);
+    enable = 1'b1;
+  endtask
+
   // wait out the sequences, then hold the request steady
   task automatic finish_scenario(string scenario, logic start_range, int start_moves, int most_moves);
     int moves;
@@ -204,6 +247,7 @@ module tap_ctrl_tb;
     logic start_range;
     int start_moves;
 
+    enable = 1'b1;
     range_req = 1'b0;
     #1.3 rst_n = 1'b0;
     #100.4 rst_n = 1'b1;
@@ -264,6 +308,139 @@ module tap_ctrl_tb;
     after(12, 0.53);
     range_req = 1'b1;
     finish_scenario("change in the guard time", start_range, start_moves, 2);
+
+    // disabled while idle
+    start_range = range;
+    start_moves = range_moves;
+    after(7, 2.1);
+    disable_for(DISABLED_WAIT);
+    finish_scenario("disabled while idle", start_range, start_moves, 0);
+
+    start_range = range;
+    start_moves = range_moves;
+    after(13, 4.9);
+    disable_for(1);
+    finish_scenario("brief disable while idle", start_range, start_moves, 0);
+
+    // disabled during the start-up after enable
+    start_range = range;
+    start_moves = range_moves;
+    disable_for(20);
+    after(150, 0.6);
+    disable_for(DISABLED_WAIT);
+    finish_scenario("disabled during the start-up", start_range, start_moves, 0);
+
+    start_range = range;
+    start_moves = range_moves;
+    disable_for(20);
+    after(150, 2.2);
+    disable_for(1);
+    finish_scenario("brief disable during the start-up", start_range, start_moves, 0);
+
+    // disabled in the guard time
+    start_range = range;
+    start_moves = range_moves;
+    range_req = ~range_req;
+    wait_settle(1'b1);
+    wait_settle(1'b0);
+    after(10, 1.4);
+    disable_for(DISABLED_WAIT);
+    finish_scenario("disabled in the guard time", start_range, start_moves, 1);
+
+    start_range = range;
+    start_moves = range_moves;
+    range_req = ~range_req;
+    wait_settle(1'b1);
+    wait_settle(1'b0);
+    after(17, 3.8);
+    disable_for(1);
+    finish_scenario("brief disable in the guard time", start_range, start_moves, 1);
+
+    // disabled between hold and settle, the request kept for after the start-up
+    start_range = range;
+    start_moves = range_moves;
+    range_req = ~range_req;
+    wait_hold(1'b1);
+    #1.9;
+    disable_for(DISABLED_WAIT);
+    finish_scenario("disabled before settle", start_range, start_moves, 1);
+
+    start_range = range;
+    start_moves = range_moves;
+    range_req = ~range_req;
+    wait_hold(1'b1);
+    #1.9;
+    disable_for(1);
+    finish_scenario("brief disable before settle", start_range, start_moves, 1);
+
+    // disabled on the edge that would move the range
+    start_range = range;
+    start_moves = range_moves;
+    range_req = ~range_req;
+    wait_settle(1'b1);
+    #0.7;
+    disable_for(DISABLED_WAIT);
+    finish_scenario("disabled before the range moves", start_range, start_moves, 1);
+
+    start_range = range;
+    start_moves = range_moves;
+    range_req = ~range_req;
+    wait_settle(1'b1);
+    #0.7;
+    disable_for(1);
+    finish_scenario("brief disable before the range moves", start_range, start_moves, 1);
+
+    // disabled after the range has moved
+    start_range = range;
+    start_moves = range_moves;
+    range_req = ~range_req;
+    wait_settle(1'b1);
+    after(100, 3.3);
+    disable_for(DISABLED_WAIT);
+    finish_scenario("disabled after the range moves", start_range, start_moves, 1);
+
+    start_range = range;
+    start_moves = range_moves;
+    range_req = ~range_req;
+    wait_settle(1'b1);
+    after(200, 5.2);
+    disable_for(1);
+    finish_scenario("brief disable after the range moves", start_range, start_moves, 1);
+
+    // requests while disabled
+    start_range = range;
+    start_moves = range_moves;
+    enable = 1'b0;
+    after(50, 1.2);
+    range_req = ~range_req;
+    after(200, 2.6);
+    enable = 1'b1;
+    finish_scenario("request while disabled", start_range, start_moves, 1);
+
+    start_range = range;
+    start_moves = range_moves;
+    enable = 1'b0;
+    after(50, 4.4);
+    range_req = ~range_req;
+    after(100, 0.9);
+    range_req = ~range_req;
+    after(100, 3.1);
+    enable = 1'b1;
+    finish_scenario("request withdrawn while disabled", start_range, start_moves, 0);
+
+    // request during the start-up after enable
+    start_range = range;
+    start_moves = range_moves;
+    disable_for(50);
+    after(150, 2.9);
+    range_req = ~range_req;
+    finish_scenario("request during the start-up after enable", start_range, start_moves, 1);
+
+    // every state met by both edges of enable
+    foreach (state_names[i]) begin
+      if (!fell_in[i]) fail($sformatf("no disable taken in %s", state_names[i]));
+      if (!rose_in[i]) fail($sformatf("enable never rose in %s", state_names[i]));
+    end
 
     $display("failures = %0d", failures);
     $finish;

@@ -76,6 +76,12 @@ MACRO tubular_tap
         RECT 4 4 5 5 ;
     END
   END gp
+  PIN enable
+    PORT
+      LAYER Metal4 ;
+        RECT 7 0 8 1 ;
+    END
+  END enable
   OBS
     LAYER Metal1 ;
       RECT 1 1 9 9 ;

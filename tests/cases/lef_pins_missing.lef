@@ -64,6 +64,12 @@ MACRO tubular_tap
         RECT 6 0 7 1 ;
     END
   END settle
+  PIN enable
+    PORT
+      LAYER Metal4 ;
+        RECT 7 0 8 1 ;
+    END
+  END enable
   OBS
     LAYER Metal1 ;
       RECT 1 1 9 9 ;

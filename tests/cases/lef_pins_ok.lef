@@ -70,6 +70,12 @@ MACRO tubular_tap
         RECT 0 6 1 7 ;
     END
   END iref
+  PIN enable
+    PORT
+      LAYER Metal4 ;
+        RECT 7 0 8 1 ;
+    END
+  END enable
   OBS
     LAYER Metal1 ;
       RECT 1 1 9 9 ;
