@@ -16,7 +16,7 @@ vxns xns 0 {vdd-0.1-0.075}
 
 .control
 let off_current = 0
-save vtap#branch v(outp) v(outn) v(iref) v(x1.vbg) v(x1.xcore.gp) v(x1.xcore.gn) v(vdd)
+save vtap#branch v(outp) v(outn) v(iref) v(x1.vbg) v(x1.vgc) v(x1.ibias) v(x1.vbleed) v(x1.xcore.gp) v(x1.xcore.gn) v(vdd)
 
 * idle current from a transient, as the operating point alone can hide a stuck node;
 * the transient opens a plot of its own, so the disabled current is kept in const
@@ -33,6 +33,15 @@ echo "out_drop_off_mv = $&out_drop_off_mv"
 meas tran iref_off avg v(iref) from=1u to=2u
 let iref_off_mv = iref_off*1e3
 echo "iref_off_mv = $&iref_off_mv"
+* each bias node from the rail that its switch holds it at, the larger of two as (a + b + |a - b|)/2
+let level = abs(v(x1.vbg))
+foreach distance abs(v(x1.vgc)) abs(v(iref)) abs(v(vdd)-v(x1.ibias)) abs(v(vdd)-v(x1.vbleed)) abs(v(vdd)-v(outp)) abs(v(vdd)-v(outn))
+  let other = $distance
+  let level = (level + other + abs(level - other))/2
+end
+meas tran level_off max level from=1u to=2u
+let level_mv = level_off*1e3
+echo "level_mv = $&level_mv"
 meas tran gate_p_off avg v(x1.xcore.gp) from=1u to=2u
 meas tran gate_n_off avg v(x1.xcore.gn) from=1u to=2u
 let gate_p_off_mv = gate_p_off*1e3

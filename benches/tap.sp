@@ -8,7 +8,9 @@ tubular-tap whole circuit doing its job in both ranges and through a power cycle
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vreset reset_drive 0 pwl(0 0 0.9u 0 0.9001u {vdd})
 
-* powered down for 0.2 us while the range moves, so the high range is measured after a power cycle
+* powered down for 0.2 us while the range moves, so the high range is measured after a power cycle;
+* a short one, as the bias lines fall in nanoseconds but the gates need microseconds to discharge, and the wake
+* benches start from the fully disabled state
 venable enable_drive 0 pwl(0 0 1u {vdd} 3.6u {vdd} 3.6001u 0 3.8u 0 3.8001u {vdd})
 
 * data, amplitude doubled once the range has moved

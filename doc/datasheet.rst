@@ -74,6 +74,9 @@ Pins
    * - rst_n
      - input (tap_ctrl)
      - asynchronous reset, active low, released when the supply is up
+   * - enable
+     - input (tap_ctrl)
+     - the tap's enable; a low level raises settle and hold at once, and a rise starts the start-up
    * - range_req
      - input (tap_ctrl)
      - requested range, any clock domain
@@ -232,7 +235,7 @@ Output noise density in the low range at the five corners, from ``.noise``. ngsp
 Sequencer
 ---------
 
-tap_ctrl (``rtl/tap_ctrl.sv``) runs on the 156.25 MHz control clock. Its counts are parameters, and the table gives their defaults. The reset is asserted at once and released through a two-stage synchroniser, and enable and range_req pass through two-stage synchronisers as well.
+tap_ctrl (``rtl/tap_ctrl.sv``) runs on the 156.25 MHz control clock. Its counts are parameters, and the table gives their defaults. The reset and a low enable are each asserted at once and released through a two-stage synchroniser, and range_req passes through a two-stage synchroniser as well.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +263,7 @@ tap_ctrl (``rtl/tap_ctrl.sv``) runs on the 156.25 MHz control clock. Its counts 
 
 During reset, settle and hold are high and range is 0. After the start-up interval settle falls, and hold follows after the guard time. A change of range_req raises hold, then settle, then moves range, holds settle for the settle interval, releases it, and releases hold after the guard time. A request that arrives during a sequence is served when the sequence ends, and hold then stays high into the next sequence. Range moves only while settle is high, so the switched half of each input capacitor changes plate while the gates are held at vbg.
 
-Enable passes through a two-stage synchroniser too. While it is low, settle and hold are high and range keeps its value. When it rises, settle is held for the start-up interval and released as after a reset, and a range request made while the tap was disabled is served when the start-up ends.
+A low enable raises settle and hold at once, with no clock edge, so any low pulse on the pin is seen, and range keeps its value. When enable rises, settle is held for the start-up interval and released as after a reset, and a range request made while the tap was disabled is served when the start-up ends. The clock must run for the start-up to end.
 
 The sequencer's figures are in the table of electrical characteristics (rows logic_bench, logic_reset, flow_setup, flow_hold and flow_violations). In the whole-circuit testbench behind the function rows, tap_ctrl runs in Icarus through ngspice's d_cosim, with its clock, reset and request fed through source resistors with 100 ps edges and its outputs driven onto range and settle by the kit's sg13g2_buf_2 cells on the tap's supply. The self-checking testbench runs tap_ctrl against a behavioural model of the gates at reset time constants of 0.1 and 0.3 µs and counts every miss of the sequence above. The reset test in Icarus counts unknown outputs at every clock edge from the first reset on. The stock OpenROAD flow takes tap_ctrl to a routed layout with CORNERS = slow fast (1.08 V at 125 °C and 1.32 V at −40 °C libraries) and a 5 % derate, and its script times the routed design one corner at a time. The flow's DRC is run without the kit's global density rules, which apply to a whole chip after fill and not to a block of about 100 µm.
 
@@ -345,6 +348,9 @@ The view does not describe the following:
 * output offsets, mismatch, headroom and clipping beyond the fitted polynomial, and the change of gain with supply or reference current. Supply and temperature are those of the card's corner, and the supply current is the tt figure at every corner.
 * input capacitance. The data and weight pins draw no current.
 * the common-mode loop. The output common mode comes from fixed sink currents, so a resistive load moves it.
+* the wake after enable. The view is at its operating point at once, where the transistors need tap_ctrl's start-up and the decay of the release's kick on the gates.
+* the disabled supply current, which is zero in the view and a fraction of a microampere to a few microamperes in the transistors.
+* the drawing. Its cards are fitted to the tap with every block extracted, and they hold for the macro as drawn, not for its schematic.
 
 The view is continuous-time, with no event functions, and runs in .op, .ac, .noise and .tran. It is instantiated in ngspice as below.
 

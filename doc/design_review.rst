@@ -456,3 +456,130 @@ direct reading). The cases that are not mended stand in the pending list.
      - Remark
      - Not mended; listed in the pending list.
      - lf_corner 45.8 to 73.0 kHz and gate_cm_after_data −3.09 mV at worst.
+
+Cases from the review of the enable change
+------------------------------------------
+
+A fresh reviewer read the specification, the plan, its design review, the
+tool notes, the README, the datasheet, this design review, every schematic,
+the changes to the drawing scripts of the bias generator, tail mirror, CMFB,
+macro and wire loads, the benches and measures of the enable rows, tap_ctrl
+and its testbenches, the Verilog-A view with its bench and parameter writer,
+the configuration and the pending list, on the change of commit a80818f before
+it was committed. The drawing scripts outside their changes, the model bench,
+the flow, DRC, LVS, the rule script, mismatch and the logic bench were neither
+read in full nor run. Every run of the reviewer was on the schematic with the
+wire loads: standby, wake, wake_data and va through signoff, and ngspice runs
+on copies of their decks (operating points with enable low and high at four
+corners, a 1 µs disable and a 4.5 ns enable pulse under 10 MHz data, a wake
+with the clock stopped, standby with two switches removed). Found without
+fault: VGC 1.4 to 1.8 mV (0.2 %) low through the series PMOS, at most 4 nA of
+switch leakage while enabled, every node at a defined level while disabled,
+and the leakage elements back within about 5 mV of vbg 0.7 µs after enable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 36
+     - The blocks power down within nanoseconds of enable falling, while
+       tap_ctrl saw enable through a two-stage synchroniser: settle and hold
+       rose 18 ns after it, a 4.5 ns low pulse between clock edges was not
+       seen at all (the gates came back 8.1 mV below vbg), and with the clock
+       stopped a disable left settle low, so the gates needed 17.8 µs (tt) to
+       come within 2 mV of vbg after enable.
+     - Medium
+     - A low enable clears tap_ctrl's enable synchroniser at once, as rst_n
+       clears its own, and the synchroniser's output clears the sequence, so
+       settle and hold rise with no clock edge; range and its target keep
+       rst_n's reset alone. The datasheet says that the clock must run for
+       the start-up.
+     - The sequencer's testbench with a 4.5 ns pulse between clock edges in
+       each state and two disables with the clock stopped: 0 failures on the
+       fix, 30 on the earlier design (``python3 rtl/bench.py``).
+   * - 37
+     - A release of settle under 10 MHz data stores the reset's low-passed
+       copy of the data on the gates, about α·V_y/(2π·f·τ_reset), ten times
+       more than at the 100 MHz of the release rows: after a wake the output's
+       mean steps by 5.2 mV at tt and 9.4 mV at ff_cold (6 and 9 % of the
+       amplitude), and hold falls 205 ns after the release.
+     - Medium
+     - Not mended: a gradual release of the reset needs a change to the
+       core. wake_data now counts the offset against its band (case 38).
+       Listed in the pending list.
+     - wake_output (below).
+   * - 38
+     - wake_output could pass when it should fail: its envelope hardly saw a
+       DC offset, and its settled value was the end of the same record, so a
+       lasting error of gain or offset would have passed. The description of
+       wake_gates no longer matched its measure.
+     - Medium
+     - wake_data runs a second tap on the same sources that stays enabled
+       with settle released, and judges the woken tap's difference from it,
+       peak over each data period, DC included, against 10 % of the
+       reference's amplitude (a rerun with alterparam is not possible, as
+       d_cosim does not start again after a reset). Measure tests with a
+       lasting gain loss and a decaying offset. The description of wake_gates
+       is brought in line.
+     - wake_output at the five corners (below).
+   * - 39
+     - No row held a node's level while disabled: with xoff_vbg and the
+       CMFB's xoff removed both disabled-current rows still passed, while vbg
+       floated at 86 mV and vbleed 213 mV below vdd (tt).
+     - Low
+     - standby prints the largest distance of vbg, VGC and iref from vss and
+       of ibias, vbleed and the outputs from vdd, and the project row
+       disabled_levels holds it to at most 50 mV.
+     - disabled_levels at the five corners (below).
+   * - 40
+     - The Verilog-A view's cards came from the sign-off run of c805674,
+       which has none of the switches and older wire loads.
+     - Low
+     - The cards are written again from the clean-clone CI run of this
+       change. A test that fails when the cards predate a change under
+       ``design/`` or ``layout/`` is not built; listed in the pending list.
+     - va_thd and va_bandwidth at tt (below).
+   * - 41
+     - The view's list of what it does not describe left out the wake, the
+       disabled supply current and that its cards hold for the drawn macro.
+     - Remark
+     - Added to the datasheet.
+     - Documents only.
+   * - 42
+     - On a disable vbg, the reset PMOS's n-well, reaches vss within 6 ns
+       while the gates are still near 0.7 V, so each reset PMOS's drain
+       junction is forward biased by up to 0.78 V; only the gate's own
+       0.2 pC is behind it, so no latch-up can be sustained.
+     - Remark
+     - None needed.
+     - Gates at rest while disabled, printed by standby.
+   * - 43
+     - At ff_hot most of the disabled current (6.40 of 6.53 µA) flows
+       through the tail mirror's outputs, whose gate line the switch holds at
+       17 mV; the reference's 50 µA keeps flowing through the tap and is left
+       out of the rows.
+     - Remark
+     - The datasheet gives the reference's current beside the disabled
+       current.
+     - Documents only.
+   * - 44
+     - The tap bench's power cycle lasts 0.2 µs, so it does not reach the
+       fully disabled state.
+     - Remark
+     - Said in the bench; the wake benches start from the disabled
+       operating point.
+     - wake and wake_data.
+   * - 45
+     - A range request made while disabled is served after the start-up with
+       a settle of its own, so a wake into a new range takes about 4.8 µs,
+       although range could move at the start of the start-up.
+     - Remark
+     - Not mended: the issue that added enable asks for the request to be
+       taken after the start-up, and the range then moves inside a settle of
+       its own as after any request.
+     - The sequencer's testbench scenario with a request while disabled.

@@ -12,7 +12,7 @@ The stock OpenROAD flow's DRC of tap_ctrl runs the kit's deck with its global de
 Enable
 ------
 
-The tap is powered down while its enable pin is low. tap_ctrl takes the same signal on its enable input, declared after rst_n, and passes it through a two-stage synchroniser that reset clears, as it does range_req. The sequence therefore acts on enable on the third clock edge after it moves.
+The tap is powered down while its enable pin is low. tap_ctrl takes the same signal on its enable input, declared after rst_n, in the way it takes rst_n. A low enable is acted on at once, without the clock, and its rise is released through a two-stage synchroniser.
 
 .. list-table::
    :header-rows: 1
@@ -22,12 +22,16 @@ The tap is powered down while its enable pin is low. tap_ctrl takes the same sig
      - Description
    * - enable
      - input
-     - CMOS level, 1 powers the tap up, from any clock domain
+     - CMOS level, 1 powers the tap up, from any clock domain, no minimum low time
 
-While the synchronised enable is low, settle and hold are high and the state is held at STARTUP with its count cleared, so the gates are held at vbg and the correlator is frozen. Range keeps its value. When enable rises, settle is held for STARTUP_CYCLES and released, and hold falls after the guard time, exactly as after a reset. A range request made while the tap is disabled, or during the start-up that follows, is served when the start-up ends, with hold kept high into its sequence.
+A low enable or a low rst_n clears the two flops of the enable synchroniser asynchronously, and the synchroniser's output clears the sequence asynchronously. Settle and hold therefore go high and the state is held at STARTUP with its count cleared as soon as enable falls, so the gates are held at vbg and the correlator is frozen while the analog blocks power down. This holds for a low pulse between two clock edges and for a disable with clk stopped. In the routed block settle and hold rise 1.82 ns after enable falls at the slow corner and 0.76 ns after it at the fast corner, with the 10 fF load of the constraints (OpenSTA with its preset and clear arcs enabled). Settle and hold rise together, without the lead of hold that a range change has, because the tap's output is not used while it is powered down.
 
-A disable overrides every state, including the last LEAD cycle, so range never moves while enable is low. Settle and hold rise on the same edge, without the lead of hold that a range change has, because the tap's output is not used while it is powered down. Because reset clears the enable synchroniser, settle is released two cycles later after a reset than it would be without enable (about 2.33 µs after the release of rst_n).
+Range and the pending target are cleared by rst_n alone, so range keeps its value through a disable. Range moves only on the last clock edge of LEAD, where settle and hold are already high. A disable that lands on that edge can leave either the old or the new range. Both are safe, because the guard state compares the request with the range that was kept once the start-up ends.
+
+When enable rises, the synchroniser releases the sequence on the second clock edge. Settle is then held for STARTUP_CYCLES and released, and hold falls after the guard time, exactly as after a reset. The start-up needs the clock, so clk must run after enable rises, and a low pulse of any length forces a full start-up. A range request made while the tap is disabled, or during the start-up that follows, is served when the start-up ends, with hold kept high into its sequence. After a reset the enable synchroniser is released on the same edge as the reset synchroniser, and settle is released about 2.31 µs after the release of rst_n.
+
+In the first version enable passed through the synchroniser as range_req does, and the sequence acted on it on the third clock edge, 12.8 to 19.2 ns after enable fell. The analog blocks had begun to power down by then, a low pulse between two clock edges was not seen at all, and a disable with clk stopped left settle low.
 
 In the whole-circuit bench the d_cosim instance takes the inputs in the order that tap_ctrl declares them (clk, rst_n, enable, range_req) and reads enable at the tap's enable pin.
 
-The self-checking testbench lowers enable for 300 cycles and for one cycle in each of the six states, makes a request while the tap is disabled, makes and withdraws another before enable rises, and makes one during the start-up after enable. It counts a failure for every cycle in which the synchroniser has passed a low enable and settle or hold is low or range moves, for a start-up shorter than 2.3 µs or longer than 2.34 µs from the rise of enable or rst_n, and for each state that enable did not fall or rise in. Its 21 scenarios give 0 failures and the reset test gives 0 unknown outputs (``python3 rtl/bench.py``, run on the working tree above commit baf3574).
+The self-checking testbench lowers enable for 300 cycles, across one clock edge, and for 4.5 ns between two clock edges in each of the six states. It lowers it twice with clk stopped, in IDLE with enable back high before the clock restarts and in GUARD with the clock restarted while enable is low. It also makes a request while the tap is disabled, makes and withdraws another before enable rises, and makes one during the start-up after enable. It counts a failure when settle or hold is not high 1 ps after enable falls, when either falls or range moves while enable is low, for a start-up shorter than 2.3 µs or longer than 2.34 µs from the rise of enable or rst_n (or from the restart of the clock if enable rose while it was stopped), and for each state that did not take both a disable across a clock edge and a pulse between two edges. Its 29 scenarios give 0 failures and the reset test gives 0 unknown outputs (``python3 rtl/bench.py``, run on the working tree above commit a80818f). The same testbench counts 30 failures on the tap_ctrl of commit a80818f, which synchronised the fall of enable.

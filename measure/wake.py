@@ -36,6 +36,14 @@ def envelope(time, signal, period, points=50):
     return grid[points - 1:], np.sqrt(2 * running)
 
 
+def peak(time, signal, period, points=50):
+    """largest magnitude over the period that ends at each grid point"""
+    grid = np.arange(time[0], time[-1], period / points)
+    magnitude = np.abs(np.interp(grid, time, signal))
+    windows = np.lib.stride_tricks.sliding_window_view(magnitude, points)
+    return grid[points - 1:], windows.max(axis=1)
+
+
 def gates(time, enable, settle, gate_p, gate_n, final_span):
     """enable's rise, the release, and the time after which both gates stay within the band about vbg"""
     enabled, release = edges(time, enable, settle)
@@ -58,19 +66,30 @@ def gates(time, enable, settle, gate_p, gate_n, final_span):
     return enabled, release, until, held
 
 
-def output(time, enable, settle, out, period, final_span):
+def output(time, enable, settle, out, reference, period, final_span):
+    """enable's rise, the release, and the time after which the output stays within the band about the reference's"""
     enabled, release = edges(time, enable, settle)
     if time[-1] - release < 2 * final_span:
         raise WaveformError("the record ends too soon after settle is released")
-    envelope_time, amplitude = envelope(time, out, period)
+
+    # the reference tap must itself be settled over the last part of the record
+    envelope_time, amplitude = envelope(time, reference, period)
     tail = envelope_time >= time[-1] - final_span
     final = np.mean(amplitude[tail])
     if final <= 0:
-        raise WaveformError("no output at the end of the record")
+        raise WaveformError("no output from the reference tap at the end of the record")
     spread = np.max(np.abs(amplitude[tail] - final))
-    if spread > OUTPUT_TOLERANCE * final:
-        raise WaveformError(f"the output amplitude still moves by {spread:.4g} V in the last {final_span:.4g} s")
-    return enabled, release, last_violation(envelope_time, amplitude, final, OUTPUT_TOLERANCE * final), final
+    if spread > 0.01 * final:
+        raise WaveformError(f"the reference's amplitude still moves by {spread:.4g} V in the last {final_span:.4g} s")
+
+    # the difference carries any error of gain, offset or phase; its peak over each period must stay in the band
+    _, error = peak(time, out - reference, period)
+    if np.max(error[tail]) > OUTPUT_TOLERANCE * final:
+        raise WaveformError(f"the output still differs from the reference by {np.max(error[tail]):.4g} V "
+                            f"in the last {final_span:.4g} s")
+    until = last_violation(envelope_time, error, 0.0, OUTPUT_TOLERANCE * final)
+    after = (envelope_time > release + period) & (envelope_time < release + 5 * period)
+    return enabled, release, until, final, np.max(error[after])
 
 
 def figures(argv):
@@ -100,15 +119,17 @@ def figures(argv):
                 ("kick_mv", held[2] * 1e3)]
 
     path = options.file or default_path("wake_data.txt")
-    table = read(path, ["time", "enable", "settle", "out"], min_rows=10, repeats=True)
+    table = read(path, ["time", "enable", "settle", "out", "reference"], min_rows=10, repeats=True)
     try:
-        enabled, release, until, amplitude = output(table["time"], table["enable"], table["settle"], table["out"],
-                                                    options.period, options.final)
+        enabled, release, until, amplitude, kick = output(table["time"], table["enable"], table["settle"],
+                                                          table["out"], table["reference"], options.period,
+                                                          options.final)
     except WaveformError as error:
         raise WaveformError(f"{path}: {error}") from None
     return [("output_us", (max(release, until) - enabled) * 1e6),
             ("output_settled_us", max(until - enabled, 0.0) * 1e6),
-            ("output_v", amplitude)]
+            ("output_v", amplitude),
+            ("error_after_release_pct", kick / amplitude * 100)]
 
 
 def main(argv=None):

@@ -42,35 +42,32 @@ module tap_ctrl #(
 
   assign reset_n = reset_sync[1];
 
-  // enable and range request from other clock domains
+  // enable: low taken at once as rst_n is, so no clock is needed, rise released on the clock
+  logic enable_clear_n;
   logic [1:0] enable_sync;
-  logic [1:0] request_sync;
   logic enabled;
+
+  assign enable_clear_n = rst_n & enable;
+
+  always_ff @(posedge clk or negedge enable_clear_n)
+    if (!enable_clear_n) enable_sync <= 2'b00;
+    else enable_sync <= {enable_sync[0], 1'b1};
+
+  assign enabled = enable_sync[1];
+
+  // range request from another clock domain
+  logic [1:0] request_sync;
   logic request;
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      enable_sync <= 2'b00;
-      request_sync <= 2'b00;
-    end else begin
-      enable_sync <= {enable_sync[0], enable};
-      request_sync <= {request_sync[0], range_req};
-    end
+    if (!reset_n) request_sync <= 2'b00;
+    else request_sync <= {request_sync[0], range_req};
 
-  assign enabled = enable_sync[1];
   assign request = request_sync[1];
 
-  // sequence
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      state <= STARTUP;
-      count <= '0;
-      target <= 1'b0;
-      range <= 1'b0;
-      settle <= 1'b1;
-      hold <= 1'b1;
-    end else if (!enabled) begin
-      // powered down, range kept for the start-up that follows
+  // sequence, restarted by a reset or a disable
+  always_ff @(posedge clk or negedge enabled) begin
+    if (!enabled) begin
       state <= STARTUP;
       count <= '0;
       settle <= 1'b1;
@@ -92,7 +89,6 @@ module tap_ctrl #(
             count <= '0;
             if (request != range) begin
               state <= FREEZE;
-              target <= request;
             end else begin
               state <= IDLE;
               hold <= 1'b0;
@@ -103,7 +99,6 @@ module tap_ctrl #(
           count <= '0;
           if (request != range) begin
             state <= FREEZE;
-            target <= request;
             hold <= 1'b1;
           end
         end
@@ -115,12 +110,10 @@ module tap_ctrl #(
             settle <= 1'b1;
           end
 
-        // the range moves only while the gates are held at vbg
         LEAD:
           if (count == COUNT_BITS'(LEAD_CYCLES - 1)) begin
             state <= SETTLE;
             count <= '0;
-            range <= target;
           end
 
         SETTLE:
@@ -139,5 +132,18 @@ module tap_ctrl #(
       endcase
     end
   end
+
+  // range and its target, kept through a disable
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      target <= 1'b0;
+      range <= 1'b0;
+    end else begin
+      if (state == GUARD || state == IDLE) target <= request;
+
+      // the range moves only while the gates are held at vbg. A disable that lands at this edge
+      // can leave the old or the new range, and either is safe because settle and hold are high.
+      if (state == LEAD && count == COUNT_BITS'(LEAD_CYCLES - 1)) range <= target;
+    end
 
 endmodule

@@ -30,14 +30,16 @@ def quiet_record(tmp_path, gate_mv=-0.3, tau_us=0.2, start_mv=370.0, kick_mv=0.0
     return path
 
 
-def data_record(tmp_path, tau_us=0.2, stop_us=4.4, drop=0.0):
+def data_record(tmp_path, tau_us=0.2, stop_us=4.4, drop=0.0, offset_mv=0.0, offset_tau_us=1.0, gain=1.0):
     time = np.linspace(0, stop_us * 1e-6, 44001)
     awake = np.clip(time - ENABLE_US * 1e-6, 0, None)
-    amplitude = 0.084 * (1 - np.exp(-awake / (tau_us * 1e-6))) * (1 - drop * (time > time[-1] - 0.2e-6))
-    out = amplitude * np.sin(2 * np.pi * 10e6 * time)
+    released = np.clip(time - RELEASE_US * 1e-6, 0, None)
+    reference = 0.084 * np.sin(2 * np.pi * 10e6 * time)
+    amplitude = gain * (1 - np.exp(-awake / (tau_us * 1e-6))) * (1 - drop * (time > time[-1] - 0.2e-6))
+    offset = (time >= RELEASE_US * 1e-6) * offset_mv * 1e-3 * np.exp(-released / (offset_tau_us * 1e-6))
     path = tmp_path / "wake_data.txt"
-    make_cases.write(path, {"time": time, "enable": logic(time, ENABLE_US),
-                            "settle": 1 - logic(time, RELEASE_US), "out": out})
+    make_cases.write(path, {"time": time, "enable": logic(time, ENABLE_US), "settle": 1 - logic(time, RELEASE_US),
+                            "out": amplitude * reference + offset, "reference": reference})
     return path
 
 
@@ -68,7 +70,7 @@ def test_gates_left_outside_band_fail(capsys, tmp_path):
 def test_output_ready_at_release(capsys, tmp_path):
     result = dict(printed_figures(capsys, wake.main, ["output", data_record(tmp_path)]))
     assert result["output_us"] == pytest.approx(RELEASE_US - ENABLE_US, abs=1e-3)
-    # the envelope lags one period behind a step, so the 10 % point of a 0.2 us rise is late by up to 0.1 us
+    # the peak over a period lags by up to one period, so the 10 % point of a 0.2 us rise is late by up to 0.1 us
     assert 0.2 * np.log(10) < result["output_settled_us"] < 0.2 * np.log(10) + 0.1
     assert result["output_v"] == pytest.approx(0.084, rel=0.01)
 
@@ -78,6 +80,18 @@ def test_output_slower_than_release(capsys, tmp_path):
     result = dict(printed_figures(capsys, wake.main, ["output", data_record(tmp_path, tau_us=1.2, stop_us=6.0)]))
     assert result["output_us"] > RELEASE_US - ENABLE_US
     assert 1.2 * np.log(8) < result["output_us"] < 1.2 * np.log(10) + 0.1
+
+
+def test_output_offset_after_release(capsys, tmp_path):
+    # 16.8 mV decaying over 1 us crosses 10 % of the 84 mV amplitude ln 2 us after the release, and the peak
+    # over a period reports it up to one period later
+    result = dict(printed_figures(capsys, wake.main, ["output", data_record(tmp_path, offset_mv=16.8)]))
+    assert RELEASE_US - ENABLE_US + np.log(2) < result["output_us"] < RELEASE_US - ENABLE_US + np.log(2) + 0.1
+    assert result["error_after_release_pct"] > 15
+
+
+def test_lasting_gain_error_fails(capsys, tmp_path):
+    assert wake.main(["output", str(data_record(tmp_path, gain=0.85))]) != 0
 
 
 def test_output_still_moving_fails(capsys, tmp_path):

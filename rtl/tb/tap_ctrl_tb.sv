@@ -45,12 +45,15 @@ module tap_ctrl_tb;
   localparam real STARTUP_LATEST = 2340.0;
   localparam real SWITCH_SETTLE = 2000.0;
   localparam real GUARD = 204.8;
+  localparam real TAKEN = 0.001;
   localparam real GATE_LIMIT_MV = 2.0;
   localparam real VDD_MAX = 1.32;
   localparam int SEQUENCE_WAIT = 2000;
   localparam int STEADY_WAIT = 2000;
   localparam int DISABLED_WAIT = 300;
-  localparam int CYCLE_LIMIT = 150000;
+  localparam real PULSE = 4.5;
+  localparam real CLOCK_STOP = 1000.0;
+  localparam int CYCLE_LIMIT = 200000;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -73,26 +76,20 @@ module tap_ctrl_tb;
   int range_moves = 0;
   int output_moves = 0;
 
-  always #(PERIOD / 2) clk = ~clk;
+  // a stopped clock rests low
+  bit clock_running = 1'b1;
 
-  // enable on the last four edges, newest in bit 0; the sequence acts on bit 2, behind its synchroniser
-  logic [3:0] enable_seen = 4'b1111;
+  always #(PERIOD / 2) if (clock_running || clk) clk = ~clk;
 
-  // states that took a disable, and states that enable rose in
+  // states that took a disable across a clock edge, and states that took a low pulse between two edges
   string state_names[6] = '{"STARTUP", "GUARD", "IDLE", "FREEZE", "LEAD", "SETTLE"};
   bit [5:0] fell_in = '0;
-  bit [5:0] rose_in = '0;
+  bit [5:0] pulsed_in = '0;
 
   function automatic int state_index();
     foreach (state_names[i]) if (dut.state.name() == state_names[i]) return i;
     $fatal(1, "state %0d has no name", dut.state);
   endfunction
-
-  always @(posedge clk) begin
-    enable_seen = {enable_seen[2:0], enable};
-    if (enable_seen[1:0] == 2'b01) rose_in[state_index()] = 1'b1;
-    if (enable_seen[3:2] == 2'b10) fell_in[state_index()] = 1'b1;
-  end
 
   always @(posedge clk) begin
     cycles++;
@@ -143,6 +140,32 @@ module tap_ctrl_tb;
     starting = 1'b1;
   end
 
+  // a low enable raises settle and hold at once, with or without the clock
+  int fell_at_cycle;
+  int fell_in_state = -1;
+  bit disabled_since_check = 1'b0;
+
+  always @(negedge enable) begin
+    fell_at_cycle = cycles;
+    fell_in_state = state_index();
+    disabled_since_check = 1'b1;
+    #(TAKEN);
+    if (settle !== 1'b1 || hold !== 1'b1)
+      fail($sformatf("settle %b hold %b %0.3f ns after enable fell", settle, hold, TAKEN));
+  end
+
+  always @(posedge enable)
+    if (fell_in_state >= 0) begin
+      if (cycles == fell_at_cycle) pulsed_in[fell_in_state] = 1'b1;
+      else fell_in[fell_in_state] = 1'b1;
+    end
+
+  always @(negedge settle or negedge hold)
+    if (enable === 1'b0) fail("settle or hold fell while enable was low");
+
+  always @(range)
+    if (enable === 1'b0) fail("range moved while enable was low");
+
   always @(posedge settle) settle_rose = $realtime;
   always @(negedge settle) settle_fell = $realtime;
   always @(range) range_switched = $realtime;
@@ -159,18 +182,13 @@ module tap_ctrl_tb;
     if (watching) begin
       if ({range, settle, hold} !== {last_range, last_settle, last_hold}) output_moves++;
 
-      if (enable_seen[2] === 1'b0) begin
-        if (settle !== 1'b1 || hold !== 1'b1) fail("settle or hold low while disabled");
-        if (range !== last_range) fail("range moved while disabled");
-      end
-
       if (range !== last_range) begin
         range_moves++;
         if (!(last_settle && last_hold && settle && hold)) fail("range moved while settle or hold was low");
       end
 
       // both rise at once when the tap is disabled
-      if (settle && !last_settle && !last_hold && enable_seen[2] !== 1'b0) fail("settle rose while hold was low");
+      if (settle && !last_settle && !last_hold && !disabled_since_check) fail("settle rose while hold was low");
 
       if (!settle && last_settle) begin
         if (starting) begin
@@ -201,6 +219,7 @@ module tap_ctrl_tb;
     end
 
     {last_range, last_settle, last_hold} = {range, settle, hold};
+    disabled_since_check = 1'b0;
   end
 
   task automatic after(int count, real offset);
@@ -223,6 +242,30 @@ module tap_ctrl_tb;
     enable = 1'b0;
     after(edges, 1.1);
     enable = 1'b1;
+  endtask
+
+  // enable low between two clock edges
+  task automatic pulse(real offset);
+    @(posedge clk);
+    #(offset);
+    enable = 1'b0;
+    #(PULSE);
+    enable = 1'b1;
+  endtask
+
+  // stopped low
+  task automatic stop_clock();
+    clock_running = 1'b0;
+    if (clk === 1'b1) @(negedge clk);
+  endtask
+
+  // the start-up is timed from the restart when enable rose while the clock was stopped
+  task automatic start_clock();
+    clock_running = 1'b1;
+    if (starting && enable === 1'b1) begin
+      started = $realtime;
+      start_cause = "clock restart";
+    end
   endtask
 
   // wait out the sequences, then hold the request steady
@@ -436,10 +479,79 @@ module tap_ctrl_tb;
     range_req = ~range_req;
     finish_scenario("request during the start-up after enable", start_range, start_moves, 1);
 
-    // every state met by both edges of enable
+    // low pulses between two clock edges
+    start_range = range;
+    start_moves = range_moves;
+    after(11, 0.0);
+    pulse(1.3);
+    finish_scenario("pulse while idle", start_range, start_moves, 0);
+
+    start_range = range;
+    start_moves = range_moves;
+    disable_for(20);
+    after(170, 0.0);
+    pulse(0.9);
+    finish_scenario("pulse during the start-up", start_range, start_moves, 0);
+
+    start_range = range;
+    start_moves = range_moves;
+    range_req = ~range_req;
+    wait_settle(1'b1);
+    wait_settle(1'b0);
+    after(14, 0.0);
+    pulse(1.7);
+    finish_scenario("pulse in the guard time", start_range, start_moves, 1);
+
+    start_range = range;
+    start_moves = range_moves;
+    range_req = ~range_req;
+    wait_hold(1'b1);
+    pulse(0.4);
+    finish_scenario("pulse before settle", start_range, start_moves, 1);
+
+    start_range = range;
+    start_moves = range_moves;
+    range_req = ~range_req;
+    wait_settle(1'b1);
+    pulse(1.5);
+    finish_scenario("pulse before the range moves", start_range, start_moves, 1);
+
+    start_range = range;
+    start_moves = range_moves;
+    range_req = ~range_req;
+    wait_settle(1'b1);
+    after(150, 0.0);
+    pulse(1.1);
+    finish_scenario("pulse after the range moves", start_range, start_moves, 1);
+
+    // disabled and enabled again with the clock stopped
+    start_range = range;
+    start_moves = range_moves;
+    after(9, 0.0);
+    stop_clock();
+    #(CLOCK_STOP / 4) enable = 1'b0;
+    #(CLOCK_STOP / 2) enable = 1'b1;
+    #(CLOCK_STOP / 4) start_clock();
+    finish_scenario("disable with the clock stopped", start_range, start_moves, 0);
+
+    // disabled in the guard time with the clock stopped, enabled after it restarts
+    start_range = range;
+    start_moves = range_moves;
+    range_req = ~range_req;
+    wait_settle(1'b1);
+    wait_settle(1'b0);
+    after(6, 0.0);
+    stop_clock();
+    #(CLOCK_STOP / 2) enable = 1'b0;
+    #(CLOCK_STOP / 2) start_clock();
+    after(DISABLED_WAIT, 2.4);
+    enable = 1'b1;
+    finish_scenario("disable in the guard time with the clock stopped", start_range, start_moves, 1);
+
+    // every state met by a disable across a clock edge and by a pulse between two edges
     foreach (state_names[i]) begin
-      if (!fell_in[i]) fail($sformatf("no disable taken in %s", state_names[i]));
-      if (!rose_in[i]) fail($sformatf("enable never rose in %s", state_names[i]));
+      if (!fell_in[i]) fail($sformatf("no disable across a clock edge taken in %s", state_names[i]));
+      if (!pulsed_in[i]) fail($sformatf("no pulse between clock edges taken in %s", state_names[i]));
     end
 
     $display("failures = %0d", failures);

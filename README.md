@@ -95,7 +95,7 @@ A new user on a fresh machine starts with the first two commands.
 | `make tap` | draws the blocks and the macro and compiles the sequencer, then runs the whole circuit at the typical corner and prints its figures (in `build/tap`) |
 | `make test` | draws the five blocks and the macro, writes the macro's LEF, runs the extractor, rule-script and view tests, compiles tap_ctrl, runs the rule script on every GDS, then `signoff run` on each configuration in `signoff/` (the whole circuit, each block alone and the macro), then prints `signoff/pending` |
 | `make layout` | draws each block with KLayout (`$PYTHON_EXE layout/NAME.py`) into `build/gds/NAME.gds`, then the macro (`layout/tubular_tap.py`) into `build/gds/tubular_tap.gds` |
-| `make views` | the macro's pin-only LEF abstract, written by Magic from the GDS (`layout/views.tcl`) into `build/views/tubular_tap.lef` |
+| `make views` | the macro's pin-only LEF abstract, written by Magic from the GDS (`layout/views.tcl`) into `build/views/tubular_tap.lef`, and the Verilog-A view compiled by OpenVAF into `build/views/tubular_tap.osdi` |
 | `make wiring` | outside CI: extracts the blocks and the macro with `signoff extract` and writes the wire loads between the blocks (`layout/wiring.py`) into `design/tubular_tap_wiring.spice` |
 | `make layout-png` | the PNGs of the drawn core and of the macro (`layout/plot_layout.py`) |
 | `make rules` | the project's own check of every drawn block and of the macro for LU.b and wide-metal spacing (`layout/rules.py`) |
@@ -121,13 +121,14 @@ The project needs the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with its d_
 | Block | Schematic | Drawing | Ports |
 |---|---|---|---|
 | Gilbert core | `design/gilbert_core.spice` | `layout/gilbert_core.py` | vyp vyn vxp vxn outp outn tail vgc vbg iref range settle vdd vss |
-| VGC and gate-bias generator | `design/bias_gen.spice` | `layout/bias_gen.py` | vdd vss ibias icm vbg vgc vcmref |
-| Tail mirror | `design/tail_mirror.spice` | `layout/tail_mirror.py` | iref tail ota_tail ibias icm vss |
+| VGC and gate-bias generator | `design/bias_gen.spice` | `layout/bias_gen.py` | vdd vss ibias icm vbg vgc vcmref enable enable_b |
+| Tail mirror | `design/tail_mirror.spice` | `layout/tail_mirror.py` | iref tail ota_tail ibias icm enable_b vss |
 | Loads with bleed | `design/load.spice` | `layout/load.py` | vdd outp outn vbleed |
-| Common-mode feedback | `design/cmfb.spice` | `layout/cmfb.py` | vdd vss outp outn vcmref vbleed ota_tail |
-| Top level, one macro | `design/tubular_tap.spice`, symbol `design/tubular_tap.sym` | `layout/tubular_tap.py` | vdd vss vyp vyn vxp vxn outp outn range settle iref |
-| Sequencer | `rtl/tap_ctrl.sv` (SystemVerilog) | | clk rst_n range_req, range settle hold |
+| Common-mode feedback | `design/cmfb.spice` | `layout/cmfb.py` | vdd vss outp outn vcmref vbleed ota_tail enable |
+| Top level, one macro | `design/tubular_tap.spice`, symbol `design/tubular_tap.sym` | `layout/tubular_tap.py` | vdd vss vyp vyn vxp vxn outp outn range settle iref enable |
+| Sequencer | `rtl/tap_ctrl.sv` (SystemVerilog) | | clk rst_n enable range_req, range settle hold |
 | Behavioural model | `model/tap_model.py`, fitted by `model/bench.py` | | |
+| Verilog-A view | `model/tubular_tap.va`, parameters `model/tubular_tap_corners.spice` from `model/va_parameters.py` | | the top level's |
 
 The block scripts share the drawing primitives of `layout/draw.py` (rectangles, via stacks, ties, labels and the kit's PCells); each places and wires its own devices.
 
@@ -137,6 +138,7 @@ The block scripts share the drawing primitives of `layout/draw.py` (rectangles, 
 | vxp, vxn | common mode VDD − 0.10 V, full scale ±150 mV diff |
 | outp, outn | common mode 0.24 to 0.30 V below VDD over the corners (0.27 V at tt), set by vcmref, 100 fF per side |
 | range, settle | CMOS levels, edges of 50 ps or more. `settle` = 1 resets the gates to vbg and must be held at least 2 us |
-| iref | 50 uA sunk into the tail mirror's diode, whose gate line also biases the leakage elements' followers |
+| iref | 50 uA sunk into the tail mirror's diode, whose gate line also biases the leakage elements' followers; taken to vss while enable is low |
+| enable | CMOS level, 1 powers the tap up; tap_ctrl takes the same signal and holds settle through its start-up after enable rises |
 
 The benches under `benches/` are plain ngspice decks, one for each bench of the specification and of the project's rows, and the waveform extractors under `measure/` are run by them as post scripts. `benches/blocks/` holds each drawn block's own bench (bias_gen, tail_mirror, load; the CMFB's configuration runs `benches/cmfb.sp`) and the quad's steering decomposition that `make quad` runs. `benches/fixture.spice` puts the tap on the benches' sources and loads with the wire loads between its blocks, and `benches/macro_bw.sp` runs the extracted macro without them. Benches read the tail mirror's output and the bleed sources through copies of those devices driven by their node voltages (`benches/shadows.spice`), since an extracted block has no instance names to probe. The design review and a note on each design failure are under `doc/`: the design review, leakage element, weight linearity, tail mirror ratio, data left on the gates at release, core headroom (with the records of its three attempts under `doc/records/`), margins before the remaining blocks are drawn, crossings, mismatch beyond the sign-off samples, the drawn core against its schematic, the drawn blocks and the macro, the behavioural model, and the sequencer's hold between range changes. The datasheet is `doc/datasheet.rst`.
