@@ -16,7 +16,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: test extractors layout views rtl rules signoff pending tap logic flow records model model-records plots lock crossings mismatch quad layout-png wiring
+.PHONY: test extractors layout views rtl rules signoff pending tap logic flow records model model-records plots va-cards lock crossings mismatch quad layout-png wiring
 
 test: layout views extractors rtl rules signoff pending
 
@@ -116,6 +116,10 @@ build/signoff/tubular_tap/spec:
 plots: | $(RUN) $(THD_RECORD)
 	$(PYTHON) doc/plots.py --run $(RUN)
 	$(PYTHON) doc/characteristics.py --run $(RUN) --name "$(RUN_NAME)"
+
+# the verilog-a view's corner cards from a recorded sign-off run, after the circuit changes
+va-cards: | $(RUN)
+	$(PYTHON) -m model.va_parameters $(RUN) --name "$(RUN_NAME)"
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,6 +1,6 @@
 # tubular-tap
 
-tubular-tap is the tap-weight multiplier of the adaptive feed-forward equalizer in a 2.5 Gb/s optical receiver, built on IHP SG13G2 with sg13_lv MOS. A Gilbert core multiplies the data Vy by the weight Vx and delivers k·Vx·Vy as a differential current into resistive loads. The data reaches the Vy pair through capacitively coupled quasi-floating gates, and a range pin moves half of each input capacitor from Vy to VGC, so the data full scale is 250 mV in the low range and 500 mV in the high range at the same gate swing. The weight is a slow DC value of ±150 mV on the quad gates. The circuit runs from 1.08 to 1.32 V over −40 to 105 °C.
+tubular-tap is the tap-weight multiplier of the adaptive feed-forward equalizer in a 2.5 Gb/s optical receiver, built on IHP SG13G2 with sg13_lv MOS. A Gilbert core multiplies the data Vy by the weight Vx and delivers k·Vx·Vy as a differential current into resistive loads. The data reaches the Vy pair through capacitively coupled quasi-floating gates, and a range pin moves half of each input capacitor from Vy to VGC, so the data full scale is 250 mV in the low range and 500 mV in the high range at the same gate swing. The weight is a slow DC value of ±150 mV on the quad gates. The circuit runs from 1.08 to 1.32 V over −40 to 105 °C. An enable pin powers the tap down, and tap_ctrl brings it back through its start-up. A Verilog-A view of the tap, compiled with OpenVAF, stands in for the transistors in equalizer-level simulation.
 
 ```
  vdd ──┬──────────────┬─────────────────────────────────────────┐
@@ -109,12 +109,13 @@ A new user on a fresh machine starts with the first two commands.
 | `make model-records` | outside CI: the model's long records (41-step linearity, THD against amplitude, long spectrum), after `make model` |
 | `make records` | outside CI: transistor THD at four data amplitudes in each range, for the datasheet |
 | `make plots RUN=... RUN_NAME=...` | the datasheet's plots and characteristics tables from a recorded sign-off run (`doc/plots.py`, `doc/characteristics.py`) |
+| `make va-cards RUN=... RUN_NAME=...` | the Verilog-A view's corner cards (`model/tubular_tap_corners.spice`) from the model, reset, cmfb and idd benches of a recorded sign-off run (`model/va_parameters.py`) |
 
 Every target builds what it needs first. The flow bench takes tap_ctrl from its source through synthesis and routing within the sign-off run.
 
 ## Tools
 
-The project needs the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with its d_cosim interface to Icarus Verilog 13, Magic and Netgen (which `signoff` runs for extraction and LVS; `make views` runs Magic for the LEF), KLayout's Python module (`$PYTHON_EXE`), OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and OpenROAD, Python 3 with numpy and pytest (matplotlib for `make plots`), and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification over the corners. Only a run whose last line reads SIGNOFF PASS is signed off, and a run that ends SIGNOFF OPEN still has the items of `signoff/pending` to close.
+The project needs the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with its d_cosim interface to Icarus Verilog 13 and its OSDI interface, OpenVAF (`make views` compiles the Verilog-A view), Magic and Netgen (which `signoff` runs for extraction and LVS; `make views` runs Magic for the LEF), KLayout's Python module (`$PYTHON_EXE`), OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and OpenROAD, Python 3 with numpy and pytest (matplotlib for `make plots`), and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification over the corners. Only a run whose last line reads SIGNOFF PASS is signed off, and a run that ends SIGNOFF OPEN still has the items of `signoff/pending` to close.
 
 ## Blocks
 
@@ -141,4 +142,4 @@ The block scripts share the drawing primitives of `layout/draw.py` (rectangles, 
 | iref | 50 uA sunk into the tail mirror's diode, whose gate line also biases the leakage elements' followers; taken to vss while enable is low |
 | enable | CMOS level, 1 powers the tap up; tap_ctrl takes the same signal and holds settle through its start-up after enable rises |
 
-The benches under `benches/` are plain ngspice decks, one for each bench of the specification and of the project's rows, and the waveform extractors under `measure/` are run by them as post scripts. `benches/blocks/` holds each drawn block's own bench (bias_gen, tail_mirror, load; the CMFB's configuration runs `benches/cmfb.sp`) and the quad's steering decomposition that `make quad` runs. `benches/fixture.spice` puts the tap on the benches' sources and loads with the wire loads between its blocks, and `benches/macro_bw.sp` runs the extracted macro without them. Benches read the tail mirror's output and the bleed sources through copies of those devices driven by their node voltages (`benches/shadows.spice`), since an extracted block has no instance names to probe. The design review and a note on each design failure are under `doc/`: the design review, leakage element, weight linearity, tail mirror ratio, data left on the gates at release, core headroom (with the records of its three attempts under `doc/records/`), margins before the remaining blocks are drawn, crossings, mismatch beyond the sign-off samples, the drawn core against its schematic, the drawn blocks and the macro, the behavioural model, and the sequencer's hold between range changes. The datasheet is `doc/datasheet.rst`.
+The benches under `benches/` are plain ngspice decks, one for each bench of the specification and of the project's rows, and the waveform extractors under `measure/` are run by them as post scripts. `benches/blocks/` holds each drawn block's own bench (bias_gen, tail_mirror, load; the CMFB's configuration runs `benches/cmfb.sp`) and the quad's steering decomposition that `make quad` runs. `benches/fixture.spice` puts the tap on the benches' sources and loads with the wire loads between its blocks, and `benches/macro_bw.sp` runs the extracted macro without them. Benches read the tail mirror's output and the bleed sources through copies of those devices driven by their node voltages (`benches/shadows.spice`), since an extracted block has no instance names to probe. The design review and a note on each design failure are under `doc/`: the design review, leakage element, weight linearity, tail mirror ratio, data left on the gates at release, core headroom (with the records of its three attempts under `doc/records/`), margins before the remaining blocks are drawn, crossings, mismatch beyond the sign-off samples, the drawn core against its schematic, the drawn blocks and the macro, the behavioural model, the sequencer's hold between range changes, and the power-down. The datasheet is `doc/datasheet.rst`.
