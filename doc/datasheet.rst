@@ -22,8 +22,8 @@ Block diagram
    gp, gn ◄── reset PMOS while settle = 1 ◄── vbg                    │
          │         tail ◄── tail_mirror ◄── iref                     │
          │  bias_gen: vbg, vgc, vcmref                               │
-   enable ──► bias_gen: enable_b, switches on ibias, vbg, the vgc divider │
-         │  tail_mirror: iref to vss; cmfb: vbleed to vdd             │
+   enable ──► bias_gen: enable_b, switches on ibias, vbg, vgc        │
+         │  tail_mirror: iref to vss; cmfb: vbleed to vdd            │
    vss ──┴───────────────────────────────────────────────────────────┘
 
    clk, rst_n, enable, range_req ─► tap_ctrl ─► range, settle (to the tap), hold (to the correlator)
@@ -121,6 +121,10 @@ Positions are from the macro's lower-left corner.
      - bottom
      - Metal4, 0.4 µm
      - x 63.68, 81.48
+   * - enable
+     - bottom
+     - Metal4, 0.4 µm
+     - x 86.18
    * - iref
      - left
      - Metal2, 0.4 µm
@@ -231,6 +235,40 @@ THD at 100 MHz and weight +FS against data amplitude at the typical corner. Line
    :alt: output noise density at the five corners
 
 Output noise density in the low range at the five corners, from ``.noise``. ngspice has no periodic noise analysis and the reset switches are off in operation, so the density is an estimate for the circuit with settle low.
+
+Power-down
+----------
+
+While enable is low the tap draws only what its off devices leak. A switch takes the tail mirror's gate line to vss, so the tail, the CMFB's OTA tail, the bias generator's currents and the leakage elements' sinks are off together, and the reference current flows from the iref pin to vss through that switch. Further switches hold vbg and VGC at vss and the PMOS mirror's gate and the bleed gates at vdd, and the outputs rest at vdd through R_L. tap_ctrl holds settle high, so the gates are joined to vbg and rest a little above vss. The note on the power-down gives each switch and its size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+   * - Current into vdd with enable low
+     - tt / worst of the other corners
+     - 0.229 µA / 0.333 % of the enabled current (ff_hot, 5.94 µA)
+   * - Reference current with enable low
+     - flows from iref to vss, not counted above
+     - 50 µA
+   * - Bias lines from their rails with enable low
+     - vbg, VGC, iref from vss; ibias, vbleed, outputs from vdd
+     - at most 24.6 mV (iref at ss_hot)
+   * - Enable rising to settle released
+     - tap_ctrl's start-up, 156.25 MHz clock
+     - 2.31 µs
+   * - Enable rising to gates within 2 mV of vbg
+     - no data, the release's kick included
+     - 4.66 µs at tt, at most 4.66 µs (tt; 3.84 µs at ss_hot)
+   * - Enable rising to output within 10 % of a tap that stays on
+     - full-scale 10 MHz data, weight +FS
+     - 2.31 µs at tt, at most 2.41 µs (ff_cold)
+
+Releasing settle kicks both gates up by 4.4 to 7.5 mV, the channel charge of the reset PMOS as they turn off; the kick is common mode and decays with the gates' low-frequency time constant, so the gates come within 2 mV of vbg 1.5 to 2.4 µs after the release. Under slow data the release also leaves a differential offset (see Limitations).
+
+The figures are from the sign-off run of the clean-clone CI run of commit ea7b3a8, with every block extracted. ngspice finds the operating point with enable low only through its transient fallback, because the gates, the tail and the leakage elements' nodes are then held by off devices alone; the benches start from that point and run for microseconds before they read a figure.
 
 Sequencer
 ---------
@@ -352,9 +390,7 @@ The view does not describe the following:
 * the disabled supply current, which is zero in the view and a fraction of a microampere to a few microamperes in the transistors.
 * the drawing. Its cards are fitted to the tap with every block extracted, and they hold for the macro as drawn, not for its schematic.
 
-The view is continuous-time, with no event functions, and runs in .op, .ac, .noise and .tran. It is instantiated in ngspice as below.
-
-.. code-block:: none
+The view is continuous-time, with no event functions, and runs in .op, .ac, .noise and .tran. It is instantiated in ngspice as below::
 
    .control
    pre_osdi build/views/tubular_tap.osdi
@@ -368,5 +404,7 @@ Limitations
 -----------
 
 The core_headroom row of the design review (V_DS less V_DSsat of the Vy pair and quad, at least 30 mV sample by sample in operation) is not met at ss_hot and ss_cold, where the Vy pair works partly in triode at the data peaks. THD, linearity and dynamic range hold there, and the note on core headroom records three attempts and their analysis. The stretch rows (low-range THD at most −46 dBc, bandwidth 2 GHz) are not met.
+
+A release of settle under slow data leaves the reset's low-passed copy of the data on the gates, about α·V_y/(2π·f·τ_reset), ten times more at 10 MHz than at the 100 MHz of the release rows. After a wake under full-scale 10 MHz data the output differs from that of a tap that stayed on by up to 8.5 % of its amplitude just after the release (ss_cold), and the offset decays with the gates' low-frequency time constant while hold is already low. A gradual release of the reset would need a change to the core.
 
 The drawn blocks are extracted with capacitance only, so drops along the supply and ground lines are not simulated (a hand estimate puts the tail mirror's ground 0.5 mV above the rail), and the wire loads between the blocks are lumped to vss. The crossings of process, supply, temperature and passives and the long mismatch runs were made with only the core drawn and have not been repeated on the drawn tap.

@@ -512,7 +512,8 @@ and the leakage elements back within about 5 mV of vbg 0.7 µs after enable.
      - Not mended: a gradual release of the reset needs a change to the
        core. wake_data now counts the offset against its band (case 38).
        Listed in the pending list.
-     - wake_output (below).
+     - wake_output: the woken tap differs from one that stayed on by 4.1
+       to 8.5 % of its amplitude just after the release (ss_cold worst).
    * - 38
      - wake_output could pass when it should fail: its envelope hardly saw a
        DC offset, and its settled value was the end of the same record, so a
@@ -526,7 +527,9 @@ and the leakage elements back within about 5 mV of vbg 0.7 µs after enable.
        d_cosim does not start again after a reset). Measure tests with a
        lasting gain loss and a decaying offset. The description of wake_gates
        is brought in line.
-     - wake_output at the five corners (below).
+     - wake_output 2.31 to 2.41 µs at the five corners (at most 10 µs),
+       in the sign-off run of the clean-clone CI run of ea7b3a8; measure
+       tests in ``tests/test_wake.py``.
    * - 39
      - No row held a node's level while disabled: with xoff_vbg and the
        CMFB's xoff removed both disabled-current rows still passed, while vbg
@@ -535,15 +538,18 @@ and the leakage elements back within about 5 mV of vbg 0.7 µs after enable.
      - standby prints the largest distance of vbg, VGC and iref from vss and
        of ibias, vbleed and the outputs from vdd, and the project row
        disabled_levels holds it to at most 50 mV.
-     - disabled_levels at the five corners (below).
+     - disabled_levels 13.3 to 24.6 mV at the five corners (at most
+       50 mV), in the same run.
    * - 40
      - The Verilog-A view's cards came from the sign-off run of c805674,
        which has none of the switches and older wire loads.
      - Low
      - The cards are written again from the clean-clone CI run of this
-       change. A test that fails when the cards predate a change under
+       change (commit a80818f). A test that fails when the cards predate a change under
        ``design/`` or ``layout/`` is not built; listed in the pending list.
-     - va_thd and va_bandwidth at tt (below).
+     - va_thd −0.74 dB and va_bandwidth 0.39 % at tt, in the same run, with
+       cards written from the clean-clone CI run of a80818f, which was
+       stopped after 51 minutes once the benches the cards read had run.
    * - 41
      - The view's list of what it does not describe left out the wake, the
        disabled supply current and that its cards hold for the drawn macro.

@@ -322,6 +322,20 @@ than Magic's netlist, because the
 model does not treat one device of n fingers exactly as n devices; it was not
 used. ngspice's KLU solver saved 8 % on ``idd`` and is not used either.
 
+With the enable rows the clean-clone CI run of commit ea7b3a8 took 78 min
+47 s. Two more attempts were made with the enable change. The tail mirror's
+netlist, extracted from the CI run of c805674, with each four of its 12 µm
+fingers joined into one 48 µm device (162 devices down to 42), ran the
+``thd`` bench at tt in 54 s against 75 s, but the supply current fell from
+1.708 to 1.357 mA. The kit's model is not invariant to finger width: at the
+same bias one 48 µm finger carries 33 % more current per µm than a 12 µm one,
+and one 24 µm finger 16 % more. Wider fingers therefore need the mirror's
+ratios and the bias generator centred again, with the small outputs (one
+ibias unit, three OTA tail units) no longer whole numbers of a wider unit, and
+this was not done. The tap bench with a maximum step of 1 ns rather than
+100 ps ran in 106 s against 139 s on the schematic at tt, but moved the tap
+error from 0.84 to 1.05 %, and was dropped.
+
 Fault builds at the same time
 -----------------------------
 

@@ -55,10 +55,10 @@ Wake
 When enable rises, the bias lines are back within a few hundred nanoseconds,
 and tap_ctrl holds settle for its start-up of 2.304 µs. The reset PMOS bring
 the gates to within a few microvolts of vbg in that time. Releasing settle
-then kicks both gates up by 4 to 7 mV, the channel charge of the long reset
+then kicks both gates up by 4.4 to 7.5 mV, the channel charge of the long reset
 PMOS (0.15/3.8 µm) as they turn off. The kick is common mode and decays with
 the gates' low-frequency time constant (2 to 3.5 µs), so the gates are within
-2 mV of vbg about 2.3 µs after the release. The same kick follows every
+2 mV of vbg 1.5 to 2.4 µs after the release. The same kick follows every
 release of settle, after power-up and after a range change as well, and the
 startup row, which reads the gates at the instant of release, does not see it.
 
@@ -76,6 +76,12 @@ and reads the current into the vdd pin, which excludes the reference's own
 current, then runs again with enable high for the same pin's current. It also
 prints each bias line's distance from the rail its switch holds it at.
 
+ngspice finds the operating point with enable low only through its
+transient fallback, since the gates, the tail and the leakage elements' nodes
+are then held by off devices alone, and signoff notes it for the three
+benches. Each starts from that point and runs for microseconds before it reads
+a figure; a true DC solution of the disabled tap is not computed.
+
 ``wake`` and ``wake_data`` start with enable low and tap_ctrl out of reset,
 raise enable at 0.3 µs and run through tap_ctrl in d_cosim. They are two decks
 because d_cosim does not start again after an ngspice ``reset``: a second
@@ -90,6 +96,21 @@ after the low-range weights, so the high-range weights are measured after a
 power cycle. Put there, the cycle lengthens the bench by 0.48 µs; taken after
 the high-range weights, it would have needed a start-up and another set of
 weights, about 2.5 µs more.
+
+Figures
+-------
+
+In the sign-off run of the clean-clone CI run of commit ea7b3a8, every block
+extracted: the current into vdd with enable low is 0.229 µA at tt and at most
+0.333 % of the enabled current (5.94 µA at ff_hot); the bias lines are at most
+24.6 mV from their rails (iref at ss_hot); settle is released 2.31 µs after
+enable rises, the gates are held within 0.3 mV of vbg until then and kicked by
+4.4 to 7.5 mV at the release, and they are within 2 mV of vbg 3.84 to 4.66 µs
+after enable; under 10 MHz data the woken tap's output differs from that of a
+tap that stayed on by 4.1 to 8.5 % of the amplitude just after the release,
+and is within 10 % of it 2.31 to 2.41 µs after enable. The planted fault that
+leaves the VGC divider's old link to vdd beside its switch draws 10.4 µA with
+enable low at tt and is caught by disabled_current_tt in the same run.
 
 Faults met
 ----------

@@ -26,7 +26,7 @@ Every block is drawn by a short KLayout script (`layout/NAME.py`) and the five a
 
 ## Results
 
-Every figure in this README comes from one run, the sign-off run (`make test`) of the clean-clone CI run of commit c805674, with ../shared beside the clone and an empty HOME. It took 53 minutes 51 seconds and exited 0. The five corners are those of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. "Every block extracted" means the five blocks extracted from their layouts by Magic (capacitance only), with the wire loads of the extracted macro on the lines between them; the model, logic and routed rows say so. The function rows also simulate the kit's sg13g2_buf_2 cells that drive range and settle from tap_ctrl, as SPICE netlists with no layout, which is why signoff marks those two rows "on the schematic".
+Every figure in this README comes from one run, the sign-off run (`make test`) of the clean-clone CI run of commit ea7b3a8, with ../shared beside the clone and an empty HOME. It took 78 minutes 47 seconds and exited 0. The five corners are those of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. "Every block extracted" means the five blocks extracted from their layouts by Magic (capacitance only), with the wire loads of the extracted macro on the lines between them; the model, logic and routed rows say so. The function and wake rows also simulate the kit's sg13g2_buf_2 cells that drive range and settle from tap_ctrl, as SPICE netlists with no layout, which is why signoff marks those four rows "on the schematic".
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -35,19 +35,19 @@ Every figure in this README comes from one run, the sign-off run (`make test`) o
 | thd_low_stretch (stretch) | at most −46 dBc | −36.31 dBc | ss_hot | every block extracted | missed, gates nothing |
 | bandwidth, each range | at least 1 GHz | 1.095 GHz | ss_hot | every block extracted | met |
 | bandwidth_stretch (stretch) | at least 2 GHz | 1.095 GHz | ss_hot | every block extracted | missed, gates nothing |
-| lf_corner, each range | at most 1 MHz | 0.07303 MHz | ff_hot | every block extracted | met |
-| weight_offset, mean ± 3σ of 50 samples | within ±3 % | −1.416 to 1.807 % | tt, 3sigma of 50 samples | every block extracted | met |
+| lf_corner, each range | at most 1 MHz | 0.07302 MHz | ff_hot | every block extracted | met |
+| weight_offset, mean ± 3σ of 50 samples | within ±3 % | −1.421 to 1.808 % | tt, 3sigma of 50 samples | every block extracted | met |
 | dynamic_range, each range (estimate from .noise) | at least 40 dB | 40.8 dB | ff_hot | every block extracted | met |
 | supply_current | at most 2 mA | 1.708 mA | tt | every block extracted | met |
-| function_tt, tap error from k·x·y, range and settle from tap_ctrl | at most 10 % | 1.264 % | tt | every block extracted, sequencer in Icarus | met |
-| function, the same at every corner | at most 10 % | 2.292 % | ss_hot | every block extracted, sequencer in Icarus | met |
-| cmfb_stability, phase margin | at least 45° | 55.92° | ss_cold | every block extracted | met |
-| startup | at most 10 us | 0.3014 us | ff_hot | every block extracted | met |
-| model_thd, model less transistors, high-range THD | within ±2 dB | −0.7592 dB | tt | model against every block extracted | met |
+| function_tt, tap error from k·x·y, range and settle from tap_ctrl | at most 10 % | 1.266 % | tt | every block extracted, sequencer in Icarus | met |
+| function, the same at every corner | at most 10 % | 2.29 % | ss_hot | every block extracted, sequencer in Icarus | met |
+| cmfb_stability, phase margin | at least 45° | 55.94° | ss_cold | every block extracted | met |
+| startup | at most 10 us | 0.3016 us | ff_hot | every block extracted | met |
+| model_thd, model less transistors, high-range THD | within ±2 dB | −0.7595 dB | tt | model against every block extracted | met |
 | logic_bench, testbench failures | at most 0 | 0 | one run | logic | met |
 | logic_reset, outputs unknown after reset | at most 0 | 0 | one run | logic | met |
-| flow_setup, slow corner with 5 % derate | at least 0 ns | 4.22 ns | one run | routed | met |
-| flow_hold, fast corner with 5 % derate | at least 0 ns | 0.1226 ns | one run | routed | met |
+| flow_setup, slow corner with 5 % derate | at least 0 ns | 4.245 ns | one run | routed | met |
+| flow_hold, fast corner with 5 % derate | at least 0 ns | 0.1198 ns | one run | routed | met |
 | flow_violations | at most 0 | 0 | one run | routed | met |
 
 The project's own rows, from the design reviews (see the design review under `doc/`), come from the same run:
@@ -55,35 +55,42 @@ The project's own rows, from the design reviews (see the design review under `do
 | Project row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
 | gate_offset, each gate from vbg | within ±10 mV | −0.2432 mV | ff_cold | every block extracted | met |
-| gate_release, gates from vbg when settle falls | within ±2 mV | −0.02056 mV | ff_hot | every block extracted | met |
+| gate_release, gates from vbg when settle falls | within ±2 mV | −0.02055 mV | ff_hot | every block extracted | met |
 | release_gate_dc, release under full-scale data | within ±2 mV | −1.572 mV | ff_cold | every block extracted | met |
 | release_thd_change, THD after release against an undisturbed run | within ±1 dB | 0.04714 dB | ss_hot | every block extracted | met |
 | reset_time_constant | 0.1 to 0.3 us | 0.2831 us | ss_hot | every block extracted | met |
-| vbg_before_release | at most 2.3 us | 0.002621 us | ss_cold | every block extracted | met |
+| vbg_before_release | at most 2.3 us | 0.002598 us | ss_cold | every block extracted | met |
 | bleed_current, each side | at least 100 uA | 218.5 uA | ss_hot | every block extracted | met |
 | cmfb_loop_gain | at least 20 dB | 23.31 dB | ff_hot | every block extracted | met |
 | cmfb_loop_gain_ff_low_vdd, ff 105 °C bcs at 1.08 V | at least 20 dB | 21.77 dB | ff_hot vdd=1.08 | every block extracted | met |
-| core_headroom, V_DS − V_DSsat sample by sample in operation | at least 30 mV | −95.34 mV | ss_hot | every block extracted | missed, pending |
+| core_headroom, V_DS − V_DSsat sample by sample in operation | at least 30 mV | −95.33 mV | ss_hot | every block extracted | missed, pending |
 | gate_cm_after_data, gates from vbg after 6 us of 100 MHz data | within ±10 mV | −3.092 mV | ff_cold | every block extracted | met |
 | tail_vds_after_data | at least 70 mV | 98.21 mV | ss_cold | every block extracted | met |
 | bleed_after_data, each side | at least 100 uA | 216.2 uA | ss_hot | every block extracted | met |
 | gate_cm_slow_data, gates from vbg after 8 us of 3 and 10 MHz data | within ±10 mV | −1.409 mV | ff_cold | every block extracted | met |
 | gate_cm_slow_drift, last window less the one before | within ±0.2 mV | −0.09746 mV | ss_cold | every block extracted | met |
 | tail_current, after data, within ±10 % of tt | 1.367 to 1.671 mA | 1.387 mA | ss_cold | every block extracted | met |
-| gate_cm_drift, operate's last window less the one before | within ±0.1 mV | −0.03713 mV | ss_cold | every block extracted | met |
-| tail_drift, the same for the tail voltage | within ±0.1 mV | −0.03781 mV | ss_cold | every block extracted | met |
-| bleed_drift, the same for the bleed current | within ±1 uA | −0.0335 uA | ss_cold | every block extracted | met |
-| model_thd_every_corner, model less transistors | within ±2 dB | −1.538 dB | ff_hot | model against every block extracted | met |
-| thd_high_mismatch_ss_cold, 10 samples | at most −34 dBc | −41.5 dBc | ss_cold sample 8 | every block extracted | met |
-| weight_linearity_mismatch_ss_cold, 10 samples | at most 1 % | 0.8864 % | ss_cold sample 7 | every block extracted | met |
+| gate_cm_drift, operate's last window less the one before | within ±0.1 mV | −0.03714 mV | ss_cold | every block extracted | met |
+| tail_drift, the same for the tail voltage | within ±0.1 mV | −0.03787 mV | ss_cold | every block extracted | met |
+| bleed_drift, the same for the bleed current | within ±1 uA | −0.0336 uA | ss_cold | every block extracted | met |
+| model_thd_every_corner, model less transistors | within ±2 dB | −1.539 dB | ff_hot | model against every block extracted | met |
+| thd_high_mismatch_ss_cold, 10 samples | at most −34 dBc | −41.1 dBc | ss_cold sample 4 | every block extracted | met |
+| weight_linearity_mismatch_ss_cold, 10 samples | at most 1 % | 0.888 % | ss_cold sample 7 | every block extracted | met |
+| disabled_current_tt, vdd pin with enable low, iref excluded | at most 1 uA | 0.2287 uA | tt | every block extracted | met |
+| disabled_current, the same against the enabled current | at most 1 % of the enabled current | 0.3333 % of the enabled current | ff_hot | every block extracted | met |
+| disabled_levels, bias lines from their rails with enable low | at most 50 mV | 24.64 mV | ss_hot | every block extracted | met |
+| wake_gates, enable rising to gates within 2 mV of vbg, through tap_ctrl | at most 10 us | 4.659 us | tt | every block extracted, sequencer in Icarus | met |
+| wake_output, enable rising to output within 10 % of a tap that stays on, 10 MHz data | at most 10 us | 2.406 us | ff_cold | every block extracted, sequencer in Icarus | met |
+| va_thd, Verilog-A view less transistors, high-range THD | within ±2 dB | −0.7372 dB | tt | view against every block extracted | met |
+| va_bandwidth, the same for the low-range bandwidth | within ±10 % | 0.3864 % | tt | view against every block extracted | met |
 
 Each block's own configuration ends SIGNOFF PASS in the same run, with DRC at zero errors, LVS matched and its row met at the five corners: the core's bandwidth 1.128 GHz (ss_hot, low range; at least 1 GHz) at worst with the other blocks as schematics, the tail through VBG 99.4 mV at worst (ss_cold; at least 70 mV), the tail mirror's current 1.390 to 1.646 mA (1.367 to 1.671 mA), the bleed 222 uA a side at worst (ss_hot; at least 100 uA), and the CMFB's phase margin with the drawn loads 56.3° at worst (ss_cold; at least 45°). The macro's configuration (`signoff/tubular_tap_macro.toml`) ends SIGNOFF PASS too: DRC and LVS of the whole macro against `design/tubular_tap.spice`, signoff's LEF check of the abstract that `make views` writes, and the bandwidth of the macro extracted in one piece, 1.089 GHz (ss_hot, low range) at worst (at least 1 GHz). The project's own rule script (`make rules`) finds no LU.b and no wide-metal spacing violation on any block or on the macro, and a test checks that the LEF's pins are exactly the netlist's ports.
 
-Five planted faults are caught in the same run. The range inverter driving the wrong switch gates (in the schematic and the drawing) fails dynamic_range. Two crossed quad drains in the core's drawing fail LVS. One tail drain stripe of the tail mirror drawn without its via fails LVS. Load resistors drawn four squares long, where two are meant, fail bandwidth. A count register in tap_ctrl sized for the short counts, so that settle is released after a fraction of its time, fails logic_bench.
+Six planted faults are caught in the same run. The range inverter driving the wrong switch gates (in the schematic and the drawing) fails dynamic_range. Two crossed quad drains in the core's drawing fail LVS. One tail drain stripe of the tail mirror drawn without its via fails LVS. Load resistors drawn four squares long, where two are meant, fail bandwidth. A count register in tap_ctrl sized for the short counts, so that settle is released after a fraction of its time, fails logic_bench. The VGC divider's old link to vdd left beside its new series switch, in the drawing and the schematic, draws 10.4 µA with enable low at tt and fails disabled_current_tt.
 
-The whole circuit's run ends SIGNOFF OPEN, so it is not signed off: core_headroom is missed and stands in `signoff/pending`, which CI prints, as out of reach with its three recorded attempts (see the note on core headroom). At ss_hot the Vy pair works partly in triode at the data peaks, and THD, weight linearity and dynamic range hold there. The stretch rows and the margins of the note on margins (bandwidth 1.2 GHz and dynamic range 42 dB at every corner) are not reached, and the CI run takes longer than 30 minutes, because the extracted tap holds about twice the devices that it held with the core alone drawn; `signoff/pending` lists each of these with its figures. The flow's DRC leaves out the kit's global density rules, which apply to a whole chip after fill and not to a block of about 100 µm; that is the only check left out of flow_violations.
+The whole circuit's run ends SIGNOFF OPEN, so it is not signed off: core_headroom is missed and stands in `signoff/pending`, which CI prints, as out of reach with its three recorded attempts (see the note on core headroom). At ss_hot the Vy pair works partly in triode at the data peaks, and THD, weight linearity and dynamic range hold there. The stretch rows and the margins of the note on margins (bandwidth 1.2 GHz and dynamic range 42 dB at every corner) are not reached, and the CI run takes longer than 30 minutes (78 minutes 47 seconds), because the extracted tap holds about twice the devices that it held with the core alone drawn and the enable rows add three benches at every corner, one of them with two taps; `signoff/pending` lists each of these with its figures. A release of settle under slow data leaves an offset on the gates (after a wake under 10 MHz data, up to 8.5 % of the output's amplitude just after the release), which the wake_output row counts and a change to the core would be needed to remove. The flow's DRC leaves out the kit's global density rules, which apply to a whole chip after fill and not to a block of about 100 µm; that is the only check left out of flow_violations.
 
-Outside CI, on the circuit of commit f278007 with only the core drawn (see the notes on crossings and mismatch under `doc/`): `make crossings` ran eleven benches at seven crossings of process, supply, temperature and passives, and every binding row of the specification held there. Three project rows were missed at crossings and stand in `signoff/pending`: tail_current at three of them, cmfb_loop_gain at ss 1.08 V 105 °C with best-case passives (17.3 dB), and core_headroom. The crossings and the long mismatch runs have not been made again with every block drawn.
+Outside CI, on the circuit of commit f278007 with only the core drawn (see the notes on crossings and mismatch under `doc/`): `make crossings` ran eleven benches at seven crossings of process, supply, temperature and passives, and every binding row of the specification held there. Three project rows were missed at crossings and stand in `signoff/pending`: tail_current at three of them, cmfb_loop_gain at ss 1.08 V 105 °C with best-case passives (17.3 dB), and core_headroom. The crossings and the long mismatch runs have not been made again with every block drawn, nor with the enable switches.
 
 ## Commands
 
