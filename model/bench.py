@@ -163,7 +163,7 @@ def top_level():
     return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
 
 
-def simulate(folder, deck):
+def simulate(folder, deck, bench_name="model"):
     log = folder / (Path(deck).stem + ".log")
     started = clock.monotonic()
     with open(log, "w") as handle:
@@ -175,7 +175,7 @@ def simulate(folder, deck):
     trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
     if trouble:
         raise BenchError(f"{deck}: {trouble[0]}")
-    print(f"model: {deck} ran in {clock.monotonic() - started:.1f} s", file=sys.stderr)
+    print(f"{bench_name}: {deck} ran in {clock.monotonic() - started:.1f} s", file=sys.stderr)
 
 
 def surface(path, name, lag):

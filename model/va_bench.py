@@ -1,7 +1,5 @@
 import os
-import subprocess
 import sys
-import time as clock
 from pathlib import Path
 
 from measure.response import corner
@@ -86,20 +84,6 @@ wrdata bw_low.txt mag va_mag
 """
 
 
-def simulate(folder, name):
-    log = folder / (Path(name).stem + ".log")
-    started = clock.monotonic()
-    with open(log, "w") as handle:
-        code = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT).returncode
-    if code != 0:
-        raise BenchError(f"ngspice exited with code {code} on {name} (see {log})")
-    trouble = [line.strip() for line in log.read_text(errors="replace").splitlines() if bench.TROUBLE.search(line)]
-    if trouble:
-        raise BenchError(f"{name}: {trouble[0]}")
-    print(f"va: {name} ran in {clock.monotonic() - started:.1f} s", file=sys.stderr)
-
-
 def figures(folder):
     folder = Path(folder)
     record = read(folder / "thd_high.txt", ["time", "out", "va_out"], min_rows=100)
@@ -132,7 +116,7 @@ def simulated_figures(argv):
         (folder / ".spiceinit").write_text(bench.spiceinit() + f"osdi {view}\n")
         (folder / "top.spice").write_text(bench.top_level())
         (folder / "view.sp").write_text(deck(header, netlist, corner_name))
-        simulate(folder, "view.sp")
+        bench.simulate(folder, "view.sp", "va")
         return figures(folder)
     except (BenchError, WaveformError, OSError) as error:
         # signoff reads "name = value" from this log too, so a quoted ngspice line must not look like one

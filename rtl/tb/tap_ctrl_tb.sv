@@ -268,8 +268,18 @@ module tap_ctrl_tb;
     end
   endtask
 
+  // range and move count at the start of a scenario, the request toggled if asked
+  logic start_range;
+  int start_moves;
+
+  task automatic begin_scenario(logic toggle);
+    start_range = range;
+    start_moves = range_moves;
+    if (toggle) range_req = ~range_req;
+  endtask
+
   // wait out the sequences, then hold the request steady
-  task automatic finish_scenario(string scenario, logic start_range, int start_moves, int most_moves);
+  task automatic finish_scenario(string scenario, int most_moves);
     int moves;
     int steady_moves;
 
@@ -287,9 +297,6 @@ module tap_ctrl_tb;
   endtask
 
   initial begin
-    logic start_range;
-    int start_moves;
-
     enable = 1'b1;
     range_req = 1'b0;
     #1.3 rst_n = 1'b0;
@@ -300,38 +307,34 @@ module tap_ctrl_tb;
     start_moves = range_moves;
     after(150, 2.71);
     range_req = 1'b1;
-    finish_scenario("request during start-up", start_range, start_moves, 1);
+    finish_scenario("request during start-up", 1);
 
     // one change
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     after(7, 1.93);
     range_req = 1'b0;
-    finish_scenario("single change", start_range, start_moves, 1);
+    finish_scenario("single change", 1);
 
     // change while settle is held
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     after(3, 4.17);
     range_req = 1'b1;
     wait_settle(1'b1);
     after(180, 0.77);
     range_req = 1'b0;
-    finish_scenario("change while settle is held", start_range, start_moves, 2);
+    finish_scenario("change while settle is held", 2);
 
     // toggled back before the switch
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     after(11, 5.09);
     range_req = 1'b1;
     wait_hold(1'b1);
     after(1, 2.33);
     range_req = 1'b0;
-    finish_scenario("request toggled back before the switch", start_range, start_moves, 2);
+    finish_scenario("request toggled back before the switch", 2);
 
     // toggled back while settle is held
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     after(5, 3.47);
     range_req = 1'b1;
     wait_settle(1'b1);
@@ -339,129 +342,106 @@ module tap_ctrl_tb;
     range_req = 1'b0;
     after(90, 1.19);
     range_req = 1'b1;
-    finish_scenario("request toggled back while settle is held", start_range, start_moves, 1);
+    finish_scenario("request toggled back while settle is held", 1);
 
     // change in the guard time
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     after(9, 0.29);
     range_req = 1'b0;
     wait_settle(1'b1);
     wait_settle(1'b0);
     after(12, 0.53);
     range_req = 1'b1;
-    finish_scenario("change in the guard time", start_range, start_moves, 2);
+    finish_scenario("change in the guard time", 2);
 
     // disabled while idle
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     after(7, 2.1);
     disable_for(DISABLED_WAIT);
-    finish_scenario("disabled while idle", start_range, start_moves, 0);
+    finish_scenario("disabled while idle", 0);
 
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     after(13, 4.9);
     disable_for(1);
-    finish_scenario("brief disable while idle", start_range, start_moves, 0);
+    finish_scenario("brief disable while idle", 0);
 
     // disabled during the start-up after enable
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     disable_for(20);
     after(150, 0.6);
     disable_for(DISABLED_WAIT);
-    finish_scenario("disabled during the start-up", start_range, start_moves, 0);
+    finish_scenario("disabled during the start-up", 0);
 
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     disable_for(20);
     after(150, 2.2);
     disable_for(1);
-    finish_scenario("brief disable during the start-up", start_range, start_moves, 0);
+    finish_scenario("brief disable during the start-up", 0);
 
     // disabled in the guard time
-    start_range = range;
-    start_moves = range_moves;
-    range_req = ~range_req;
+    begin_scenario(1'b1);
     wait_settle(1'b1);
     wait_settle(1'b0);
     after(10, 1.4);
     disable_for(DISABLED_WAIT);
-    finish_scenario("disabled in the guard time", start_range, start_moves, 1);
+    finish_scenario("disabled in the guard time", 1);
 
-    start_range = range;
-    start_moves = range_moves;
-    range_req = ~range_req;
+    begin_scenario(1'b1);
     wait_settle(1'b1);
     wait_settle(1'b0);
     after(17, 3.8);
     disable_for(1);
-    finish_scenario("brief disable in the guard time", start_range, start_moves, 1);
+    finish_scenario("brief disable in the guard time", 1);
 
     // disabled between hold and settle, the request kept for after the start-up
-    start_range = range;
-    start_moves = range_moves;
-    range_req = ~range_req;
+    begin_scenario(1'b1);
     wait_hold(1'b1);
     #1.9;
     disable_for(DISABLED_WAIT);
-    finish_scenario("disabled before settle", start_range, start_moves, 1);
+    finish_scenario("disabled before settle", 1);
 
-    start_range = range;
-    start_moves = range_moves;
-    range_req = ~range_req;
+    begin_scenario(1'b1);
     wait_hold(1'b1);
     #1.9;
     disable_for(1);
-    finish_scenario("brief disable before settle", start_range, start_moves, 1);
+    finish_scenario("brief disable before settle", 1);
 
     // disabled on the edge that would move the range
-    start_range = range;
-    start_moves = range_moves;
-    range_req = ~range_req;
+    begin_scenario(1'b1);
     wait_settle(1'b1);
     #0.7;
     disable_for(DISABLED_WAIT);
-    finish_scenario("disabled before the range moves", start_range, start_moves, 1);
+    finish_scenario("disabled before the range moves", 1);
 
-    start_range = range;
-    start_moves = range_moves;
-    range_req = ~range_req;
+    begin_scenario(1'b1);
     wait_settle(1'b1);
     #0.7;
     disable_for(1);
-    finish_scenario("brief disable before the range moves", start_range, start_moves, 1);
+    finish_scenario("brief disable before the range moves", 1);
 
     // disabled after the range has moved
-    start_range = range;
-    start_moves = range_moves;
-    range_req = ~range_req;
+    begin_scenario(1'b1);
     wait_settle(1'b1);
     after(100, 3.3);
     disable_for(DISABLED_WAIT);
-    finish_scenario("disabled after the range moves", start_range, start_moves, 1);
+    finish_scenario("disabled after the range moves", 1);
 
-    start_range = range;
-    start_moves = range_moves;
-    range_req = ~range_req;
+    begin_scenario(1'b1);
     wait_settle(1'b1);
     after(200, 5.2);
     disable_for(1);
-    finish_scenario("brief disable after the range moves", start_range, start_moves, 1);
+    finish_scenario("brief disable after the range moves", 1);
 
     // requests while disabled
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     enable = 1'b0;
     after(50, 1.2);
     range_req = ~range_req;
     after(200, 2.6);
     enable = 1'b1;
-    finish_scenario("request while disabled", start_range, start_moves, 1);
+    finish_scenario("request while disabled", 1);
 
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     enable = 1'b0;
     after(50, 4.4);
     range_req = ~range_req;
@@ -469,75 +449,61 @@ module tap_ctrl_tb;
     range_req = ~range_req;
     after(100, 3.1);
     enable = 1'b1;
-    finish_scenario("request withdrawn while disabled", start_range, start_moves, 0);
+    finish_scenario("request withdrawn while disabled", 0);
 
     // request during the start-up after enable
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     disable_for(50);
     after(150, 2.9);
     range_req = ~range_req;
-    finish_scenario("request during the start-up after enable", start_range, start_moves, 1);
+    finish_scenario("request during the start-up after enable", 1);
 
     // low pulses between two clock edges
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     after(11, 0.0);
     pulse(1.3);
-    finish_scenario("pulse while idle", start_range, start_moves, 0);
+    finish_scenario("pulse while idle", 0);
 
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     disable_for(20);
     after(170, 0.0);
     pulse(0.9);
-    finish_scenario("pulse during the start-up", start_range, start_moves, 0);
+    finish_scenario("pulse during the start-up", 0);
 
-    start_range = range;
-    start_moves = range_moves;
-    range_req = ~range_req;
+    begin_scenario(1'b1);
     wait_settle(1'b1);
     wait_settle(1'b0);
     after(14, 0.0);
     pulse(1.7);
-    finish_scenario("pulse in the guard time", start_range, start_moves, 1);
+    finish_scenario("pulse in the guard time", 1);
 
-    start_range = range;
-    start_moves = range_moves;
-    range_req = ~range_req;
+    begin_scenario(1'b1);
     wait_hold(1'b1);
     pulse(0.4);
-    finish_scenario("pulse before settle", start_range, start_moves, 1);
+    finish_scenario("pulse before settle", 1);
 
-    start_range = range;
-    start_moves = range_moves;
-    range_req = ~range_req;
+    begin_scenario(1'b1);
     wait_settle(1'b1);
     pulse(1.5);
-    finish_scenario("pulse before the range moves", start_range, start_moves, 1);
+    finish_scenario("pulse before the range moves", 1);
 
-    start_range = range;
-    start_moves = range_moves;
-    range_req = ~range_req;
+    begin_scenario(1'b1);
     wait_settle(1'b1);
     after(150, 0.0);
     pulse(1.1);
-    finish_scenario("pulse after the range moves", start_range, start_moves, 1);
+    finish_scenario("pulse after the range moves", 1);
 
     // disabled and enabled again with the clock stopped
-    start_range = range;
-    start_moves = range_moves;
+    begin_scenario(1'b0);
     after(9, 0.0);
     stop_clock();
     #(CLOCK_STOP / 4) enable = 1'b0;
     #(CLOCK_STOP / 2) enable = 1'b1;
     #(CLOCK_STOP / 4) start_clock();
-    finish_scenario("disable with the clock stopped", start_range, start_moves, 0);
+    finish_scenario("disable with the clock stopped", 0);
 
     // disabled in the guard time with the clock stopped, enabled after it restarts
-    start_range = range;
-    start_moves = range_moves;
-    range_req = ~range_req;
+    begin_scenario(1'b1);
     wait_settle(1'b1);
     wait_settle(1'b0);
     after(6, 0.0);
@@ -546,7 +512,7 @@ module tap_ctrl_tb;
     #(CLOCK_STOP / 2) start_clock();
     after(DISABLED_WAIT, 2.4);
     enable = 1'b1;
-    finish_scenario("disable in the guard time with the clock stopped", start_range, start_moves, 1);
+    finish_scenario("disable in the guard time with the clock stopped", 1);
 
     // every state met by a disable across a clock edge and by a pulse between two edges
     foreach (state_names[i]) begin
