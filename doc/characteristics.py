@@ -23,7 +23,7 @@ ROWS = (
     ("thd_low_stretch", "THD, full-scale 100 MHz data, weight +FS", "low range", "at most −46 dBc (stretch)", 1, 1),
     ("dynamic_range", "Dynamic range, noise to 1 GHz (estimate from .noise)", "low / high range", "at least 40 dB", 1, 2),
     ("weight_offset", "Weight offset, mean − 3σ and mean + 3σ", "tt, 50 mismatch samples, min and max are the two", "within ±3 % of weight full scale", 1, 2),
-    ("function", "Tap error from k·x·y, with the sequencer", "both ranges, weights −FS, 0, +FS", "at most 10 % of full-scale output", 1, 2),
+    ("function", "Tap error from k·x·y, with the sequencer", "both ranges, weights −FS, 0, +FS, high range after a power cycle", "at most 10 % of full-scale output", 1, 2),
     ("startup", "Start-up, supply at 90 % to settled", "gates from 0 V / from VDD", "at most 10 µs", 1, 2),
     ("disabled_current_tt", "Supply current with enable low", "tt, iref excluded", "at most 1 µA", 1, 3),
     ("disabled_current", "Supply current with enable low, of the enabled current", "iref excluded", "at most 1 %", 1, 3),

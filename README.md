@@ -26,7 +26,7 @@ Every block is drawn by a short KLayout script (`layout/NAME.py`) and the five a
 
 ## Results
 
-Every figure in this README comes from one run, the sign-off run (`make test`) of the clean-clone CI run of commit ea7b3a8, with ../shared beside the clone and an empty HOME. It took 78 minutes 47 seconds and exited 0. The five corners are those of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. "Every block extracted" means the five blocks extracted from their layouts by Magic (capacitance only), with the wire loads of the extracted macro on the lines between them; the model, logic and routed rows say so. The function and wake rows also simulate the kit's sg13g2_buf_2 cells that drive range and settle from tap_ctrl, as SPICE netlists with no layout, which is why signoff marks those four rows "on the schematic".
+Every figure in this README comes from one run, the sign-off run (`make test`) of the clean-clone CI run of commit ea7b3a8, with ../shared beside the clone and an empty HOME. It took 78 minutes 47 seconds and exited 0. The clean-clone CI run of the last code commit, d2e79ea (the va bench's runner and the sequencer's testbench tidied, no circuit or bench deck changed), exited 0 in 77 minutes 43 seconds with the same verdicts. The five corners are those of the specification (tt 1.2 V 27 °C; ss 1.08 V at −40 and 105 °C with worst-case passives; ff 1.32 V at −40 and 105 °C with best-case passives). Each row shows its worst figure over the corners and where it falls. "Every block extracted" means the five blocks extracted from their layouts by Magic (capacitance only), with the wire loads of the extracted macro on the lines between them; the model, logic and routed rows say so. The function and wake rows also simulate the kit's sg13g2_buf_2 cells that drive range and settle from tap_ctrl, as SPICE netlists with no layout, which is why signoff marks those four rows "on the schematic".
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -100,7 +100,7 @@ A new user on a fresh machine starts with the first two commands.
 |---|---|
 | `bash .ci/run` | installs make, rsync and the Python packages (it runs apt-get and pip), then runs `make test` |
 | `make tap` | draws the blocks and the macro and compiles the sequencer, then runs the whole circuit at the typical corner and prints its figures (in `build/tap`) |
-| `make test` | draws the five blocks and the macro, writes the macro's LEF, runs the extractor, rule-script and view tests, compiles tap_ctrl, runs the rule script on every GDS, then `signoff run` on each configuration in `signoff/` (the whole circuit, each block alone and the macro), then prints `signoff/pending` |
+| `make test` | draws the five blocks and the macro, writes the macro's LEF and compiles the Verilog-A view, runs the extractor, rule-script and view tests, compiles tap_ctrl, runs the rule script on every GDS, then `signoff run` on each configuration in `signoff/` (the whole circuit, each block alone and the macro), then prints `signoff/pending` |
 | `make layout` | draws each block with KLayout (`$PYTHON_EXE layout/NAME.py`) into `build/gds/NAME.gds`, then the macro (`layout/tubular_tap.py`) into `build/gds/tubular_tap.gds` |
 | `make views` | the macro's pin-only LEF abstract, written by Magic from the GDS (`layout/views.tcl`) into `build/views/tubular_tap.lef`, and the Verilog-A view compiled by OpenVAF into `build/views/tubular_tap.osdi` |
 | `make wiring` | outside CI: extracts the blocks and the macro with `signoff extract` and writes the wire loads between the blocks (`layout/wiring.py`) into `design/tubular_tap_wiring.spice` |
