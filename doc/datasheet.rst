@@ -248,7 +248,7 @@ While enable is low the tap draws only what its off devices leak. A switch takes
      - Condition
      - Value
    * - Current into vdd with enable low
-     - tt / worst of the other corners
+     - operating point with enable low, tt / worst of the other corners
      - 0.229 µA / 0.333 % of the enabled current (ff_hot, 5.94 µA)
    * - Reference current with enable low
      - flows from iref to vss, not counted above
@@ -265,6 +265,8 @@ While enable is low the tap draws only what its off devices leak. A switch takes
    * - Enable rising to output within 10 % of a tap that stays on
      - full-scale 10 MHz data, weight +FS
      - 2.31 µs at tt, at most 2.41 µs (ff_cold)
+
+The current is higher while the gates discharge after enable falls.
 
 Releasing settle kicks both gates up by 4.4 to 7.5 mV, the channel charge of the reset PMOS as they turn off; the kick is common mode and decays with the gates' low-frequency time constant, so the gates come within 2 mV of vbg 1.5 to 2.4 µs after the release. Under slow data the release also leaves a differential offset (see Limitations).
 
@@ -387,7 +389,7 @@ The view does not describe the following:
 * input capacitance. The data and weight pins draw no current.
 * the common-mode loop. The output common mode comes from fixed sink currents, so a resistive load moves it.
 * the wake after enable. The view is at its operating point at once, where the transistors need tap_ctrl's start-up and the decay of the release's kick on the gates.
-* the disabled supply current, which is zero in the view and a fraction of a microampere to a few microamperes in the transistors.
+* the disabled supply current, which is zero in the view and, at the operating point with enable low, a fraction of a microampere to a few microamperes in the transistors.
 * the drawing. Its cards are fitted to the tap with every block extracted, and they hold for the macro as drawn, not for its schematic.
 
 The view is continuous-time, with no event functions, and runs in .op, .ac, .noise and .tran. It is instantiated in ngspice as below::

@@ -43,7 +43,8 @@ switches. The outputs rest at vdd through R_L, since neither the quad nor the
 bleed sources carry current. tap_ctrl holds settle high while enable is low,
 so the reset PMOS join each gate to vbg; with vbg at vss they discharge the
 gates only in weak inversion, and the gates rest a little above vss (about
-0.14 V at tt after 2 µs).
+0.14 V at tt at the operating point with enable low, which they reach only
+long after enable falls).
 
 While disabled, the tap draws what its off devices leak. At 105 °C most of
 it flows through the tail mirror's outputs, whose gates sit at the switch's
