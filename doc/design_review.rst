@@ -590,9 +590,10 @@ and the leakage elements back within about 5 mV of vbg 0.7 µs after enable.
        its own as after any request.
      - The sequencer's testbench scenario with a request while disabled.
    * - 46
-     - Found after this review: the disabled gate level and supply current
-       were given with no condition; they hold only at the operating point
-       with enable low, reached long after enable falls.
+     - Found after this review: the gate level and supply current given for
+       enable low hold only at its operating point, reached long after
+       enable falls.
      - Remark
-     - Each statement names that operating point.
+     - Named in the note's gate level, the datasheet's table and view
+       list.
      - Documents only.
